@@ -1,0 +1,82 @@
+# lean-bias: `make demo` runs the main job on the embedded default; `make check` is the CI command.
+#
+#   make install   Python venv (.venv) with the package and its test tools
+#   make build     every layout, netlist and bench input from source into build/
+#   make lvs-kit   the kit's KLayout LVS on every cell (design review R2)
+#   make test      pytest
+#   make signoff   signoff run signoff/rx_mixer.toml (only SIGNOFF PASS is signed off)
+#   make check     build, lvs-kit, test and signoff, in that order; fails when any fails
+#   make demo      build gilbert_core and print its gain at tt after extraction
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DEFAULT_GOAL := check
+
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
+# The kit of this project; the machine's default $PDK names another kit.
+export PDK := ihp-sg13g2
+
+CELLS := gilbert_core
+VENV := .venv
+PY := $(VENV)/bin/python
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# xschem wants a ~/.xschem folder: give it its own HOME under build/.
+XHOME := $(CURDIR)/build/xhome
+
+.PHONY: install build schematics netlists layouts lvs-kit test signoff check demo clean
+
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+build: install schematics netlists layouts
+
+# The committed schematics must equal what the writer makes from the sizing records.
+schematics: install
+	for c in $(CELLS); do $(VENV)/bin/lean-bias schematic $$c --check; done
+
+netlists: $(foreach c,$(CELLS),build/netlist/$(c).spice build/netlist/$(c).cdl)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	mkdir -p $(XHOME)/.xschem build/netlist
+	cd xschem && HOME=$(XHOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x -o ../build/netlist \
+	    -N $*.spice --tcl 'set top_is_subckt 1; set undo_type memory' $*.sch > /dev/null
+	grep -q '^\.subckt $* ' $@
+
+build/netlist/%.cdl: build/netlist/%.spice install
+	$(PY) -m lean_bias.netlist $< $@
+
+layouts: $(foreach c,$(CELLS),build/gds/$(c).gds)
+
+build/gds/%.gds: layout/%.py sizing/%.yaml lean_bias/layout/draw.py lean_bias/sizing.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONPATH=$(CURDIR) klayout -zz -r $< \
+	    -rd root=$(CURDIR) -rd out=$(CURDIR)/$@
+	test -s $@
+
+lvs-kit: build
+	for c in $(CELLS); do \
+	    $(PY) -m lean_bias.checks.kit_lvs --gds build/gds/$$c.gds --cdl build/netlist/$$c.cdl \
+	        --run-dir build/kit_lvs/$$c; \
+	done
+
+test: build
+	$(PY) -m pytest -q -p no:cacheprovider tests 2>&1 | tee build/pytest.txt
+
+signoff: build
+	signoff run signoff/rx_mixer.toml
+
+check: build lvs-kit test signoff
+
+demo: build
+	signoff sim signoff/rx_mixer.toml core_gain --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+- cell: small
+- kit: ihp-sg13g2

@@ -1,0 +1,6 @@
+cell: small
+kit: ihp-sg13g2
+bias: {}
+targets: {}
+bias: {}
+devices: {}

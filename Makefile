@@ -5,7 +5,8 @@
 #   make lvs-kit   the kit's KLayout LVS on every cell (design review R2)
 #   make test      pytest
 #   make signoff   signoff run signoff/rx_mixer.toml (only SIGNOFF PASS is signed off)
-#   make check     build, lvs-kit, test and signoff, in that order; fails when any fails
+#   make budget    ms a time point of a 10 k-point transient of the extracted gilbert_core at tt
+#   make check     build, lvs-kit, test, signoff and budget, in that order; fails when any fails
 #   make demo      build gilbert_core and print its gain at tt after extraction
 
 SHELL := /bin/bash
@@ -26,7 +27,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem wants a ~/.xschem folder: give it its own HOME under build/.
 XHOME := $(CURDIR)/build/xhome
 
-.PHONY: install build schematics netlists layouts lvs-kit test signoff check demo clean
+.PHONY: install build schematics netlists layouts lvs-kit test signoff budget check demo clean
 
 install: $(VENV)/.installed
 
@@ -44,11 +45,14 @@ schematics: install
 
 netlists: $(foreach c,$(CELLS),build/netlist/$(c).spice build/netlist/$(c).cdl)
 
+# xschem 3.4 exits 10 after a netlist written in batch mode, so the netlist itself is checked:
+# made afresh, with its .subckt and .ends lines.
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	mkdir -p $(XHOME)/.xschem build/netlist
+	rm -f $@
 	cd xschem && HOME=$(XHOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x -o ../build/netlist \
-	    -N $*.spice --tcl 'set top_is_subckt 1; set undo_type memory' $*.sch > /dev/null
-	grep -q '^\.subckt $* ' $@
+	    -N $*.spice --tcl 'set top_is_subckt 1; set undo_type memory' $*.sch > /dev/null || true
+	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
 
 build/netlist/%.cdl: build/netlist/%.spice install
 	$(PY) -m lean_bias.netlist $< $@
@@ -73,7 +77,11 @@ test: build
 signoff: build
 	signoff run signoff/rx_mixer.toml
 
-check: build lvs-kit test signoff
+# Needs the core_gain run folder of the last `make signoff`.
+budget: install
+	$(PY) -m lean_bias.budget build/signoff/rx_mixer/spec/core_gain/tt --stop 200n --work build/budget
+
+check: build lvs-kit test signoff budget
 
 demo: build
 	signoff sim signoff/rx_mixer.toml core_gain --corner tt

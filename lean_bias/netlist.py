@@ -116,3 +116,44 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def with_series_r(spice_text, ohm_by_net, name_suffix="_wr"):
+    """The netlist with a resistor in series with every device terminal on a net of
+    `ohm_by_net`: terminal T of device X on net N moves to node N__X_T, and R N N__X_T of the
+    given ohm joins them. The subcircuit is renamed NAME+suffix. A stand-in for wire
+    resistance that the extraction does not give (pending row extraction:gilbert_core:wire_r)."""
+    lines = _join_continuations(spice_text)
+    out, added = [], 0
+    for line in lines:
+        m = re.match(r"^(\s*\.subckt\s+)(\S+)(.*)$", line, re.I)
+        if m:
+            out.append(m.group(1) + m.group(2) + name_suffix + m.group(3))
+            continue
+        fields = line.split()
+        if not fields or fields[0][:1] not in "Xx":
+            out.append(line)
+            continue
+        pos = [f for f in fields[1:] if "=" not in f]
+        if not pos or pos[-1] not in KIT:
+            out.append(line)
+            continue
+        nterm = KIT[pos[-1]][1]
+        new = [fields[0]]
+        extra = []
+        for i, f in enumerate(fields[1:]):
+            if i < nterm and f in ohm_by_net:
+                ohm = float(ohm_by_net[f])
+                if ohm <= 0:
+                    raise NetlistError("%s: resistance %r is not positive" % (f, ohm))
+                node = "%s__%s_%d" % (f, fields[0], i + 1)
+                extra.append("Rw_%s_%d %s %s %g" % (fields[0], i + 1, f, node, ohm))
+                new.append(node)
+            else:
+                new.append(f)
+        out.append(" ".join(new))
+        out.extend(extra)
+        added += len(extra)
+    if added == 0:
+        raise NetlistError("no terminal on the nets %s" % ", ".join(sorted(ohm_by_net)))
+    return "\n".join(out) + "\n"

@@ -283,3 +283,4 @@ C {iopin.sym} -300 120 0 0 {name=p8 lab=RFN}
 C {iopin.sym} -300 180 0 0 {name=p9 lab=TAIL}
 T {Gilbert core of rx_mixer. Quad Q3..Q6: each two npn13G2 units at diagonally opposite places of a 2 x 4 array.} -300 -460 0 0 0.4 0.4 {}
 T {Inner nets read by benches: QEP QEN (quad emitters), IEP IEN (input-pair emitters). Device sizes come from sizing/gilbert_core.yaml.} -300 -420 0 0 0.4 0.4 {}
+T {The guard ring is drawn without the kit's Substrate marker: the kit's LVS extracts no ptap1, so none is drawn here and every substrate pin is on VSS.} -300 -380 0 0 0.4 0.4 {}

@@ -54,10 +54,14 @@ fails on any property error: `make lvs-kit` runs it on every cell (design review
 
 Conversion gain of gilbert_core alone (bench-side 2 mA tail, LO 0.316 V peak at 2.400 GHz,
 RF 1 mV peak at 2.401 GHz, IF 1 MHz), after extraction (parasitics = "c"), from
-`signoff run signoff/rx_mixer.toml` (build/signoff/rx_mixer/spec/values.csv):
+`signoff run signoff/rx_mixer.toml` in the clean-clone CI run of 2026-12-21
+(build/signoff/rx_mixer/spec/values.csv):
 
-| corner | gain_db | limit of the project row |
+| corner | gain_db | limit of the project row core_gain (stretch) |
 |---|---|---|
-| tt | see docs/budget.md, "Runs" | >= 6 dB |
-| ss_hot | | >= 6 dB |
-| ff_cold | | >= 6 dB |
+| tt | 7.163 dB | >= 6 dB |
+| ss_hot | 6.937 dB | >= 6 dB |
+| ff_cold | 7.411 dB | >= 6 dB |
+
+The cell's report, with its sizes, checks and the wire-resistance stand-in, is
+docs/gilbert_core.md. Costs are in docs/budget.md. The review table is docs/review.md.

@@ -21,7 +21,6 @@ metal in the top cell.
 import os
 import sys
 
-import klayout.db as db
 
 ROOT = os.path.abspath(globals().get("root", None) or os.getcwd())
 sys.path.insert(0, ROOT)
@@ -151,11 +150,7 @@ def main():
     d = Drawer("gilbert_core")
 
     def cell_of(name):
-        kind, params = sizes[name]
-        key = (kind, tuple(sorted(params.items())))
-        if key not in d._pcells:
-            d._pcells[key] = d.ly.create_cell(kind, "SG13_dev", dict(params))
-        return d._pcells[key]
+        return d.pcell(*sizes[name])
 
     # Row widths, from the PCell outlines.
     def npn_row_width(row):
@@ -208,7 +203,7 @@ def main():
             cell = cell_of(name)
             bb = cell.dbbox()
             ox = x - bb.left
-            d.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(ox, y0)))
+            d.place(cell, ox, y0)
             placed[name] = (ox, y0, cell)
             m1 = d.pins(cell, "Metal1.pin")          # B (lower), C (upper)
             bpin, cpin = m1[0], m1[1]
@@ -242,7 +237,7 @@ def main():
             cell = cell_of(name)
             bb = cell.dbbox()
             ox = x - bb.left
-            d.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(ox, y0)))
+            d.place(cell, ox, y0)
             placed[name] = (ox, y0, cell)
             pins = d.pins(cell, "Metal1.pin")
             bot, top = pins[0], pins[1]
@@ -411,7 +406,7 @@ def main():
         y_c2 = ry1 - cb.bottom
         y_c1 = y_c2 + cb.height() + cap_gap
     for name, ycap in (("C1", y_c1), ("C2", y_c2)):
-        d.top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(cap_x, ycap)))
+        d.place(cap, cap_x, ycap)
         placed[name] = (cap_x, ycap, cap)
 
     # OUTP: Metal4 column up to C1's lower quarter, Metal4 strap right, stack to TopMetal1,

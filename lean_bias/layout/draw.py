@@ -108,18 +108,19 @@ class Drawer:
             else:
                 self.via(m, cx, cy, nx, ny, net)
 
-    def pcell(self, name, params, x, y, mirror_y=False):
-        """Place an SG13_dev PCell with its origin at (x, y); returns the instance's cell."""
+    def pcell(self, name, params):
+        """The cell of an SG13_dev PCell with these parameters, made once."""
         key = (name, tuple(sorted(params.items())))
         if key not in self._pcells:
             cell = self.ly.create_cell(name, "SG13_dev", dict(params))
             if cell is None:
                 raise RuntimeError("SG13_dev has no PCell %s (is KLAYOUT_PATH set?)" % name)
             self._pcells[key] = cell
-        cell = self._pcells[key]
-        trans = db.DCplxTrans(1.0, 0.0, mirror_y, x, y)   # mirror_y: y -> -y
-        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        return cell, trans
+        return self._pcells[key]
+
+    def place(self, cell, x, y):
+        """An instance of `cell` with its origin at (x, y) um."""
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
     def pins(self, cell, pin_layer):
         """The boxes of a PCell's pin shapes on one pin layer, in the cell's own um."""

@@ -12,7 +12,8 @@ gilbert_core at tt, on the deck and netlist that signoff wrote for core_gain (pa
 
 | run | points | seconds (wall, whole ngspice run) | ms a point |
 |---|---|---|---|
-| clean-clone CI run of 2026-12-21, `make budget` | 10 008 | 4.61 | 0.461 |
+| clean-clone CI run of 2026-12-21 (first), `make budget` | 10 008 | 4.61 | 0.461 |
+| clean-clone CI run of 2026-12-21 (with the wire-R study), `make budget` | 10 008 | 3.55 | 0.355 |
 | same command, three runs in the work tree, with another ngspice run on the machine | 10 008 | 4.49, 4.36, 3.80 | 0.449, 0.436, 0.380 |
 
 The plan's figure for an extracted netlist is 0.77 to 2.57 ms a point (design review R1); this
@@ -33,5 +34,6 @@ ngspice in one signoff run: 71 core-seconds of the 80 core-minutes the plan allo
 | landing | cores | CI duration | pytest | signoff run |
 |---|---|---|---|---|
 | gilbert_core (clean clone, `bash .ci/run`, 2026-12-21, before the wire-R study) | 8 | 141 s | 111 passed in 74 s | SIGNOFF OPEN, spec 22 s, drc 10 s |
+| gilbert_core (clean clone, `bash .ci/run`, 2026-12-21, with the wire-R study) | 8 | 148 s | 115 passed in 85 s | SIGNOFF OPEN |
 
 The plan's bound: 30 min on 8 cores, 60 min on 2 cores.

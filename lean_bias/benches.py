@@ -4,7 +4,9 @@
 - check_bias: a bench's bias parameters against the sizing record's bias.
 - data_rows: the time points of a transient, from an ngspice log.
 - ms_per_point: a run's wall time over its time points.
+- spiceinit: the kit's .spiceinit in a run folder, with one ngspice thread.
 """
+import os
 import re
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -81,3 +83,13 @@ def ms_per_point(seconds, points):
     if points <= 0 or seconds <= 0:
         raise BenchError("need positive time and points, got %r s, %r points" % (seconds, points))
     return 1000.0 * seconds / points
+
+
+def spiceinit(folder):
+    """Write the kit's ngspice .spiceinit into `folder`, set to one thread a run; returns the
+    environment for ngspice (PDK=ihp-sg13g2, one OpenMP thread)."""
+    src = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+                       "ngspice", ".spiceinit")
+    with open(src) as fh, open(os.path.join(folder, ".spiceinit"), "w") as out:
+        out.write(fh.read() + "\nset num_threads=1\n")
+    return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

@@ -16,7 +16,7 @@ import subprocess
 import sys
 import time
 
-from .benches import BenchError, data_rows, ms_per_point
+from .benches import BenchError, data_rows, ms_per_point, spiceinit
 
 
 def set_stop(deck_text, stop):
@@ -45,11 +45,7 @@ def measure(run_dir, stop, work, timeout=1800):
         text = set_stop(fh.read(), stop)
     with open(deck, "w") as fh:
         fh.write(text)
-    init = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
-                        "ngspice", ".spiceinit")
-    with open(init) as fh, open(os.path.join(work, ".spiceinit"), "w") as out:
-        out.write(fh.read() + "\nset num_threads=1\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = spiceinit(work)
     t0 = time.monotonic()
     proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=env, capture_output=True,
                           text=True, timeout=timeout)

@@ -18,6 +18,7 @@ import tempfile
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, ROOT)
+from lean_bias.benches import spiceinit  # noqa: E402
 from lean_bias.netlist import with_series_r  # noqa: E402
 
 MODELS = (".lib cornerHBT.lib hbt_typ\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n"
@@ -39,7 +40,6 @@ def main():
         worst = json.load(fh)["worst_paths"]
     ohm = {net: v["ohm"] / 2 for net, v in worst.items() if net != "VSS"}
     work = tempfile.mkdtemp(prefix="wire_r.", dir=os.environ.get("TMPDIR", "/tmp"))
-    init = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
     runs = {}
     for tag, cell, text in (("plain", "gilbert_core", plain),
                             ("wire_r", "gilbert_core_wr", with_series_r(plain, ohm))):
@@ -49,9 +49,7 @@ def main():
             fh.write(text)
         with open(os.path.join(d, "run.sp"), "w") as fh:
             fh.write(deck("cell.spice", cell))
-        with open(init) as src, open(os.path.join(d, ".spiceinit"), "w") as dst:
-            dst.write(src.read() + "\nset num_threads=1\n")
-        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        env = spiceinit(d)
         runs[tag] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=d, env=env,
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     gains = {}

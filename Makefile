@@ -1,12 +1,13 @@
 # lean-bias: `make demo` runs the main job on the embedded default; `make check` is the CI command.
 #
 #   make install   Python venv (.venv) with the package and its test tools
-#   make build     every layout, netlist and bench input from source into build/
+#   make build     every layout, netlist, device table and bench input from source into build/
 #   make lvs-kit   the kit's KLayout LVS on every cell (design review R2)
 #   make test      pytest
 #   make signoff   signoff run signoff/rx_mixer.toml (only SIGNOFF PASS is signed off)
+#   make predict   the hand analysis of gilbert_core against signoff's core_gain, within 1 dB
 #   make budget    ms a time point of a 10 k-point transient of the extracted gilbert_core at tt
-#   make check     build, lvs-kit, test, signoff and budget, in that order; fails when any fails
+#   make check     build, lvs-kit, test, signoff, predict and budget; fails when any fails
 #   make demo      build gilbert_core and print its gain at tt after extraction
 
 SHELL := /bin/bash
@@ -20,6 +21,9 @@ export PDK_ROOT PYTHON_EXE
 export PDK := ihp-sg13g2
 
 CELLS := gilbert_core
+TABLE_DEVICES := sg13_hv_nmos sg13_hv_pmos npn13G2 rppd
+TABLE_SOURCES := lean_bias/tables.py lean_bias/kit.py lean_bias/ngspice.py lean_bias/benches.py \
+    signoff/rx_mixer.limits.toml
 VENV := .venv
 PY := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -27,7 +31,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem wants a ~/.xschem folder: give it its own HOME under build/.
 XHOME := $(CURDIR)/build/xhome
 
-.PHONY: install build schematics netlists layouts lvs-kit test signoff budget check demo clean
+.PHONY: install build schematics netlists layouts tables lvs-kit test signoff predict budget \
+    check demo clean
 
 install: $(VENV)/.installed
 
@@ -37,7 +42,7 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install -q -e '.[test]'
 	touch $@
 
-build: install schematics netlists layouts
+build: install schematics netlists layouts tables
 
 # The committed schematics must equal what the writer makes from the sizing records.
 schematics: install
@@ -65,6 +70,12 @@ build/gds/%.gds: layout/%.py sizing/%.yaml lean_bias/layout/draw.py lean_bias/si
 	    -rd root=$(CURDIR) -rd out=$(CURDIR)/$@
 	test -s $@
 
+# One command a device writes its three corners (DEVICE_tt, _ss, _ff).
+tables: $(foreach d,$(TABLE_DEVICES),build/tables/$(d)_tt.npz)
+
+build/tables/%_tt.npz: $(TABLE_SOURCES) $(VENV)/.installed
+	$(VENV)/bin/lean-bias tables --device $* --corners tt,ss,ff --out build/tables
+
 lvs-kit: build
 	for c in $(CELLS); do \
 	    $(PY) -m lean_bias.checks.kit_lvs --gds build/gds/$$c.gds --cdl build/netlist/$$c.cdl \
@@ -77,13 +88,18 @@ test: build
 signoff: build
 	signoff run signoff/rx_mixer.toml
 
+# Needs the values of the last `make signoff`.
+predict: install
+	$(VENV)/bin/lean-bias predict gilbert_core --against build/signoff/rx_mixer/spec/values.csv
+
 # Needs the core_gain run folder of the last `make signoff`.
 budget: install
 	$(PY) -m lean_bias.budget build/signoff/rx_mixer/spec/core_gain/tt --stop 200n --work build/budget
 
-check: build lvs-kit test signoff budget
+check: build lvs-kit test signoff predict budget
 
 demo: build
+	$(VENV)/bin/lean-bias predict gilbert_core
 	signoff sim signoff/rx_mixer.toml core_gain --corner tt
 
 clean:

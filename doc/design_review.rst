@@ -1,58 +1,226 @@
-Design review cases of lean-bias
-================================
+Design review of lean-bias
+==========================
 
-The cases below held for the plan (the architecture document, version of 2026-12-21). Each was
-simulated on the gilbert_core schematic at tt, one ngspice thread, by the decks in
-``studies/review4/``::
+The findings R1..R24 of the design reviews of the plan (the architecture document) and of the
+first landing, with the failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. R11..R16 came from the second review of the plan (issue 4) and the
+points found in its runs; R17..R24 from the review of the first landing and of the changed
+plan. Severity: high where the block would miss a binding row or be damaged unseen, medium
+where a figure or a check would be wrong, low for bookkeeping.
 
-    make build
-    bash studies/review4/run.sh
+"Covered" means that the named test or run exists on main and passes, or is a listed miss
+with its figure. "Waits" names the part of the order of work, or the issue, that will cover it.
 
-``tests/test_review4.py`` runs the same script in CI and pins each statement below.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 22 10
 
-Second review of the plan (issue 4)
------------------------------------
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1 transient budget
+     - 26.4 M time points a landing at 0.77 to 2.57 ms a point: 42 to 141 min on 8 cores;
+       one noise run over signoff's 30-minute limit
+     - high
+     - PSRR from the LO-averaged small-signal transfer; 20 ps step; runs start from the op;
+       ``.save`` only printed nets; 80 core-minutes a signoff run
+     - ``make budget`` (ms a point on signoff's extracted core_gain deck); the budget document;
+       CI prints its duration
+     - covered for gilbert_core; the rx_mixer sum waits for order of work 5 to 10
+   * - R2 resistor sizes unchecked
+     - signoff's lvs does not compare rppd bodies: an RL at half length passes DRC and LVS and
+       costs 2.5 dB
+     - high
+     - the kit's KLayout LVS on every cell in CI, failing on any property error
+     - ``make lvs-kit``; ``tests/test_kit_lvs.py`` (RL1 at half length and 10 nm short, each
+       a layout patch on a copy, must fail)
+     - covered
+   * - R3 output stack
+     - ss_hot, code +15, LO peak, RL 1.1 kohm, PTAT CMFB drop: quad V_CE 0.12 V
+     - high
+     - RL 900 ohm, RE 208 ohm, VB_RF 1.7 V, temperature-flat reference drop; the stack as a
+       sizer inequality over every listed point
+     - ``lean-bias predict gilbert_core`` prints V_CE of the bare core at the LO crossing
+       (quad 0.69 V at ss_hot)
+     - waits: ``size mixer`` (issue 7), op and stress benches
+   * - R4 two hand equations
+     - eta written with pi/4 gives 0.494 at 0.316 V (6 dB); gm taken as Ic/VT at Nx 1, 1 mA
+     - high
+     - eta = (pi/2) <tanh(A sin th / 2VT) sin th>; gm and dVBE/dIc from the npn13G2 table
+     - ``tests/test_analysis.py`` (eta 1.000 and 0.989); ``tests/test_tables.py`` (gm against
+       Ic/VT at Nx 4, 0.1 mA and Nx 1, 1 mA)
+     - covered, with two listed misses: the table's isothermal gm at Nx 4, 0.1 mA is
+       0.94 Ic/VT (DC 0.96), and at Nx 1, 1 mA 0.41 Ic/VT, not the plan's 0.74
+   * - R5 extracted currents
+     - MOS and rppd are renumbered after extraction; a bench that reads leg currents voids
+       every run and crashes under a layout fault
+     - high
+     - benches print pin quantities, top-labelled nets and npn13G2 probes; SI from the pins
+     - core_gain reads OUTP and OUTN only; the pin formula for SI against a schematic
+       transient at -30 dBc coupled LO (``tests/test_predict.py``)
+     - partly: the pin formula against device currents at one DAC code waits for the dac
+       bench (order of work 6)
+   * - R6 noise figure
+     - the IF tone read as noise (NF about 65 dB); 15 bins give sigma 1.1 dB; trnoise does not
+       repeat
+     - high
+     - G from a tone run, S_out from a trnoise run without tone; ratio estimator, K >= 100
+       (figure) and >= 205 (static test)
+     - the hand NF conversion is tested (4.24 nV/rtHz into 50 ohm: 13.6 dB at 300 K)
+     - waits: noise bench (order of work 9)
+   * - R7 DAC fault
+     - cutting one MSB unit leaves SI(+15) at 10.1 %: the range row passes
+     - medium
+     - the 8 MSB units share one drain line; the fault cuts it (expected range 6.0 %)
+     - none yet
+     - waits: dac cell (order of work 6)
+   * - R8 start-up V_CE
+     - all three legs behind 2 us filters in a 1 us ramp to 3.6 V: quad V_CE 2.86 V (the
+       review estimated 1.83 V)
+     - high
+     - the stress bench adds the supply ramp at every corner and code
+     - ``studies/review4`` (``r8_all_filtered.sp``), pinned by ``tests/test_review4.py``
+     - waits: stress bench (order of work 7)
+   * - R9 filter-cap fault
+     - at code 0 without mismatch the tail, cmfb, vb_lo and vb_rf ripple is common mode: an
+       open tail filter cap leaves spec:psrr unchanged
+     - medium
+     - open_filter_cap cuts the dac-leg cap (spec:psrr); open_tail_filter_cap the tail-leg cap
+       (spec:psrr_mc); poles <= 80 kHz at tt
+     - the RC filter equation against an ngspice .ac (50 kohm, 40 pF: 22.0 dB at 1 MHz)
+     - waits: bias_gen and psrr bench (order of work 4, 5)
+   * - R10 issue size
+     - one issue held a layout, a check, two benches and two faults: 140 of 180 minutes of
+       flow runs
+     - medium
+     - one cell or one bench with its fault an issue; ``signoff sim`` and ``--only`` while
+       working
+     - CI's duration in the budget document for each landing
+     - covered
+   * - R11 start-up order
+     - VB_LO first behind a 2 us filter, tail off: quad V_CE 3.14 V at 1 us
+     - high
+     - VB_LO, VB_RF and the tail rise together
+     - ``studies/review4`` case 1: 1.12 V (quad) and 0.70 V (input pair) on one unfiltered
+       ramp
+     - waits: bias_gen ramp at three corners (order of work 4)
+   * - R12 PSRR at two LO phases
+     - 3 mV quad offsets and 2.2 mA/V tail ripple: 92.5 dB at the two LO peaks, 37.9 dB at
+       32 phases, 38.5 dB in a running-LO transient (limit 40 dB)
+     - high
+     - N >= 32 equally spaced phases; the transient check also on one mismatch sample
+     - ``studies/review4`` case 2
+     - waits: psrr bench (order of work 5)
+   * - R13 ramp runs too short
+     - a 2 us leg is at 39 % at 1 us and within 1 % only at 9.2 us; 50 k points at 20 ps end
+       at 1 us
+     - medium
+     - ramp runs go on until every leg is within 1 % and five time constants after the ramp,
+       1 ns step with the LO off
+     - ``studies/review4`` case 3
+     - waits: stress and startup benches (order of work 7, 10)
+   * - R14 filter in the base line
+     - 50 kohm carrying base current holds VB_LO at 2.275 V and VB_RF at 1.570 V
+     - medium
+     - the filter sits on a mirror gate; a follower drives the bases
+     - ``studies/review4`` (``r8_all_filtered.sp``)
+     - waits: bias_gen (order of work 4), op bench
+   * - R15 quad V_CE floor
+     - the plan's 0.4 V had no source; the model card has no lower V_CE bound
+     - medium
+     - floor = the larger of 0.4 V and the isothermal knee from the npn13G2 table
+     - ``lean-bias tables``; the knee at Nx 1 and 2, 0.5 and 1.0 mA, three corners (the
+       analysis note)
+     - covered; the stack uses it in issue 7
+   * - R16 point count
+     - 20 ns + 1 us at 20 ps is 51 008 points, not 75 k
+     - low
+     - the plan's bench table says 51 k
+     - the budget document counts each run's points from its deck
+     - covered
+   * - R17 P/N routes
+     - fixed track order: QEP 44.4 fF against QEN 38.9 fF, RFP 10.7 against 7.8 fF,
+       -1.33 fF of LO into QE; 70 uV LO-only offset
+     - high
+     - mirrored track orders or shields; each pair within 3 %, LO coupling into OUT and QE
+       at most 0.2 fF
+     - the balance check on the rc-extracted netlist
+     - waits: issue 8
+   * - R18 cap return
+     - each 1 pF returns through 10.2 ohm of the 1 um Metal1 guard ring
+     - medium
+     - a VSS strap of their own on an upper metal
+     - the balance check's path resistance
+     - waits: issue 8
+   * - R19 output common mode
+     - outputs at VB_LO: quad V_BC +0.245 V at ss_hot, LO peak
+     - high
+     - the stack counts the DAC and CMFB common-mode currents; benches print the largest V_BC
+     - none yet
+     - waits: ``size mixer`` (issue 7), op and stress benches
+   * - R20 knee from a DC table
+     - self-heating (selft = 1) inflates gm: at Nx 1, 0.568 mA the DC knee is 0.60 V (tt)
+       and 0.85 V (ff_cold) against about 0.2 and 0.15 V isothermal
+     - high
+     - the knee and every RF figure use the isothermal gm, the DC gm kept beside it
+     - ``tests/test_tables.py``: knee at Nx 1, 0.568 mA, ff_cold (0.134 V isothermal,
+       0.819 V DC); both gms against two-point .op runs
+     - covered
+   * - R21 bypassed filter too slow
+     - 40 pF from 20 uA needs 1.5 us to reach one VBE: quad V_CE peaks at 1.83 to 1.97 V
+     - high
+     - each filtered node charges within 0.45 us, or VB_LO tracks VDD minus the load drop
+     - none yet
+     - waits: bias_gen ramp (order of work 4)
+   * - R22 base driver
+     - an npn13G2 emitter follower leaves 0.08 to 0.21 V at 3.3 V; an sg13_hv_nmos follower
+       can't reach 2.4 V
+     - medium
+     - sg13_hv_pmos source followers with a replica of their VSG
+     - the sg13_hv_pmos table (``lean-bias tables``)
+     - waits: ``size mixer`` (issue 7), bias_gen
+   * - R23 gain margin
+     - ss_hot: 6.76 dB after rc extraction, less 0.3 dB (CMFB sense pair), 0.28 dB (wires)
+       and 0.1 dB (tail): about 6.1 dB
+     - high
+     - the sizer counts these loads and targets at least 7.0 dB at every corner, from Gm
+     - ``make predict``: the bare core's hand gain against signoff's core_gain at three
+       corners
+     - waits: ``size mixer`` (issue 7) and the extracted rx_mixer
+   * - R24 operating points
+     - one .op and .ac took 0.25 to 0.28 s; psrr_mc, psrr and dac need about 4 200
+     - medium
+     - ms per .op and .ac measured on the extracted netlist and counted; each ramp run sized
+       from its corner
+     - none yet
+     - waits: psrr and dac benches (order of work 5, 6)
 
-Case 1: the planned start-up order overstresses the quad
-    The plan raises VB_LO first with the tail off. With no tail current the quad's VBE is
-    0.32 V, not 0.6 V, so at DC (VDD 3.6 V, LO bases 2.4 V, RF bases 0 V) the quad V_CE is set
-    by leakage: 1.52 V at gmin 1e-12 S, 1.37 V at 1e-15 S. The input pair sees 2.08 V.
-    During the ramp it is worse: VDD 0 to 3.6 V in 1 us with VB_LO behind a 50 kohm / 40 pF
-    filter (tau 2.0 us) puts 3.14 V on the quad at 1.0 us, when VB_LO has reached 0.944 V.
-    Raising VDD, VB_LO, VB_RF and a 2 mA tail on one 1 us ramp with no filter keeps the quad at
-    1.12 V and the input pair at 0.70 V. Limit: 1.5 V. Deck: ``case1_startup_vce.sp``.
-    State: not built yet. The rule stands in the bias_gen row of the pending list: the three
-    legs rise together with the filters bypassed during start-up.
+Second review of the plan
+-------------------------
 
-Case 2: PSRR at two static LO phases does not see quad mismatch
-    With +3 mV in series with the bases of Q3 and Q5 (the two offsets add in the differential
-    output) and a tail ripple of 2.2 mA per volt of supply ripple, the LO-averaged small-signal
-    transfer gives a PSRR of 92.5 dB with N = 2 phases at the LO peaks, 23.0 dB with N = 2 at
-    the LO crossings, 37.9 dB with N = 32 and 38.0 dB with N = 64. A transient with the LO
-    running and a 10 mV ripple gives 38.5 dB (51 008 points). N = 2 at the peaks reads 54 dB
-    high (the case said 74 dB); N = 32 agrees with the transient within 0.6 dB. The hand
-    estimate of the offset path is 0.0121 V/V (38.3 dB). Limit: 40 dB. Deck:
-    ``case2_psrr_phases.sp``.
-    State: not built yet. The psrr rows of the pending list carry the rule: at least 32 equally
-    spaced LO phases, and the running-LO check also on one mismatch sample with a known quad
-    offset.
+The runs behind R8 and R11..R16, on the gilbert_core schematic at tt, one ngspice thread
+(``bash studies/review4/run.sh`` after ``make build``; ``tests/test_review4.py`` runs it in CI
+and pins each figure below).
 
-Case 3: the supply-ramp runs end before the filtered legs settle
-    A leg filter of tau 2.0 us (pole 79.6 kHz) reaches 0.944 V of a 2.4 V step at 1 us (39 %)
-    and comes within 1 % after 9.21 us. A run of 50 k points at 20 ps ends at 1 us. At 10 us,
-    20 ps gives 500 k points and 1 ns (LO off) gives 10 k points. Deck: ``case3_settling.sp``.
-    State: not built yet. The vce_max and startup_time rows of the pending list carry the rule:
-    the ramp runs go on until every leg is within 1 % of its final value, at least five filter
-    time constants after the ramp, with a 1 ns maximum step where the LO is off.
-
-Further points seen in the same runs
-    - With VB_LO, VB_RF and the tail each behind a tau 2 us filter, the quad V_CE reaches
-      2.86 V at 1.0 us; the design review's R8 states 1.83 V. Deck: ``r8_all_filtered.sp``.
-    - In the same run a 50 kohm leg filter that carries base current holds VB_LO at 2.275 V
-      and VB_RF at 1.570 V at 12 us (steps of 2.4 V and 1.7 V): the legs need a buffer after
-      the filter, or the stack moves by 0.12 V and with beta.
-    - The DC case at gmin 1e-12 S and 1e-15 S (1.52 V and 1.37 V) comes from the two .op runs
-      of ``case1_startup_vce.sp``; every .op of these decks needed gmin stepping to converge.
-    - The npn13G2 model card gives vce_max 1.6 V, vbe_max 1.6 V and vbc_max 5.1 V and no lower
-      bound on V_CE; the plan's 0.4 V floor for the quad has no source there.
-    - 20 ns + 1 us at a 20 ps step is 51 008 points, not the 75 k of the plan's psrr row.
+- Case 1 (R11). With no tail current the quad's VBE is 0.32 V, so at DC with VDD at 3.6 V the
+  quad V_CE is set by leakage: 1.52 V at gmin 1e-12 S and 1.37 V at 1e-15 S, and the input pair
+  sees 2.08 V. In the 1 us ramp with VB_LO behind a 50 kohm / 40 pF filter the quad sees 3.14 V
+  at 1.0 us, when VB_LO has reached 0.944 V. VDD, VB_LO, VB_RF and a 2 mA tail on one
+  unfiltered 1 us ramp keep the quad at 1.12 V and the input pair at 0.70 V
+  (``case1_startup_vce.sp``).
+- Case 2 (R12). +3 mV in series with the bases of Q3 and Q5 and 2.2 mA/V of tail ripple: the
+  LO-averaged transfer gives 92.5 dB at the two LO peaks, 23.0 dB at the two crossings,
+  37.9 dB at 32 phases and 38.0 dB at 64; a running-LO transient with 10 mV of ripple gives
+  38.5 dB (51 008 points). The hand estimate of the offset path is 0.0121 V/V, 38.3 dB
+  (``case2_psrr_phases.sp``).
+- Case 3 (R13). A filter of tau 2.0 us (79.6 kHz) reaches 0.944 V of a 2.4 V step at 1 us and
+  comes within 1 % at 9.21 us; 10 us is 500 k points at 20 ps and 10 k at 1 ns
+  (``case3_settling.sp``).
+- R8 and R14. With all three legs filtered the quad reaches 2.86 V at 1.0 us; the filters
+  carrying base current hold VB_LO at 2.275 V and VB_RF at 1.570 V at 12 us
+  (``r8_all_filtered.sp``). Every .op of these decks needed gmin stepping.
+- R15. The npn13G2 card gives vce_max 1.6 V, vbe_max 1.6 V and vbc_max 5.1 V and no lower
+  V_CE bound.

@@ -1,23 +1,20 @@
-"""Command line of lean_bias.
-
-    lean-bias schematic CELL [--check] [--root DIR]
-
-Errors print one line `lean-bias: error: ...` and exit with status 2.
-"""
-
 from __future__ import annotations
 
 import argparse
 import sys
 from pathlib import Path
 
-from . import sizing, xschem
+import time
+
+from . import kit, sizing, tables, xschem
+from .analysis import core
+from .ngspice import NgspiceError
 
 PROG = "lean-bias"
 
 
 class CommandError(Exception):
-    """An error to print as one line; exit status 2."""
+    pass
 
 
 def _schematic(args: argparse.Namespace) -> int:
@@ -48,6 +45,56 @@ def _schematic(args: argparse.Namespace) -> int:
     return 0
 
 
+def _tables(args: argparse.Namespace) -> int:
+    devices = [d for d in args.device.split(",") if d]
+    processes = [c for c in args.corners.split(",") if c]
+    if not devices or not processes:
+        raise CommandError("--device and --corners must name at least one each")
+    for device in devices:
+        kit.check_device(device)
+    start = time.monotonic()
+    written, cost = tables.build(devices, processes, args.out, args.limits, args.work, args.jobs)
+    seconds = time.monotonic() - start
+    for path in written:
+        print("tables: wrote %s" % path)
+    for device in devices:
+        png = tables.plot(device, args.out, processes)
+        if png:
+            print("tables: drew %s" % png)
+    print("tables: %d runs, %d points, %.1f s wall on %d workers"
+          % (cost["runs"], cost["points"], seconds, cost["workers"]))
+    return 0
+
+
+def _predict(args: argparse.Namespace) -> int:
+    if args.cell != "gilbert_core":
+        raise CommandError("predict knows gilbert_core only, not %r" % args.cell)
+    record = sizing.load(Path(args.root) / "sizing" / f"{args.cell}.yaml")
+    a_lo = core.bench_lo(args.bench)
+    corners = list(kit.corners(args.limits))
+    points = {c: core.operating_point(record, c, a_lo, args.tables, args.limits) for c in corners}
+    print("%-8s %7s %7s %8s %8s %8s %8s %8s %7s %8s %7s"
+          % ("corner", "RL", "RE", "Ic_in", "VCE_in", "VCE_q", "gm_in", "Gm", "eta", "G", "SI"))
+    print("%-8s %7s %7s %8s %8s %8s %8s %8s %7s %8s %7s"
+          % ("", "ohm", "ohm", "mA", "V", "V", "mS", "mS", "", "dB", "%"))
+    for c, p in points.items():
+        print("%-8s %7.1f %7.1f %8.4f %8.3f %8.3f %8.2f %8.3f %7.4f %8.3f %7.2f"
+              % (c, p.rl_ohm, p.re_ohm, p.ic_input_a * 1e3, p.vce_input_v, p.vce_quad_v,
+                 p.gm_input_s * 1e3, p.gm_eff_s * 1e3, p.eta, p.gain_db, 100 * p.si_coupled))
+    print("G = eta (2/pi) Gm RL alpha_quad, Gm = 1 / (RE/alpha_in + dVBE/dIc); LO %g V peak; "
+          "SI at %g dBc coupled LO" % (a_lo, core.COUPLED_LO_DBC))
+    if not args.against:
+        return 0
+    measured = core.simulated(args.against, args.row)
+    rows, worst, ok = core.compare({c: p.gain_db for c, p in points.items()}, measured)
+    for c, (pred, sim, diff, within) in rows.items():
+        print("%s gain: predicted %.3f dB, simulated %.3f dB, difference %+.3f dB: %s"
+              % (c, pred, sim, diff, "within" if within else "OUTSIDE"))
+    print("worst corner %s, %+.3f dB against a tolerance of %g dB"
+          % (worst, rows[worst][2], core.GAIN_TOLERANCE_DB))
+    return 0 if ok else 1
+
+
 def _parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(
         prog=PROG, description="Sizing tool for RF bias on the IHP SG13G2 kit."
@@ -66,6 +113,27 @@ def _parser() -> argparse.ArgumentParser:
     )
     p.add_argument("--root", default=".", metavar="DIR", help="project root (default: .)")
     p.set_defaults(func=_schematic)
+
+    p = sub.add_parser("tables", help="device tables from ngspice sweeps at the locked corners")
+    p.add_argument("--device", required=True,
+                   help="sg13_hv_nmos, sg13_hv_pmos, npn13G2 or rppd (several with commas)")
+    p.add_argument("--corners", default="tt,ss,ff", help="processes (default tt,ss,ff)")
+    p.add_argument("--out", default="build/tables", help="folder of the tables")
+    p.add_argument("--work", default=None, help="folder of the runs (default OUT/runs)")
+    p.add_argument("--limits", default=kit.LIMITS, help="the locked limits file")
+    p.add_argument("--jobs", type=int, default=None, help="ngspice processes at once")
+    p.set_defaults(func=_tables)
+
+    p = sub.add_parser("predict", help="hand analysis of a cell at each locked corner")
+    p.add_argument("cell", metavar="CELL")
+    p.add_argument("--tables", default="build/tables", help="folder of the tables")
+    p.add_argument("--limits", default=kit.LIMITS, help="the locked limits file")
+    p.add_argument("--bench", default="benches/core_gain.sp", help="deck giving the LO level")
+    p.add_argument("--against", default=None, metavar="VALUES_CSV",
+                   help="signoff's spec/values.csv: exit 1 when a corner misses by over 1 dB")
+    p.add_argument("--row", default="core_gain", help="the row of VALUES_CSV to compare")
+    p.add_argument("--root", default=".", metavar="DIR", help="project root (default: .)")
+    p.set_defaults(func=_predict)
     return parser
 
 
@@ -74,7 +142,8 @@ def main(argv=None) -> int:
     args = _parser().parse_args(argv)
     try:
         return args.func(args)
-    except (sizing.SizingError, xschem.SchematicError, CommandError) as exc:
+    except (sizing.SizingError, xschem.SchematicError, kit.KitError, tables.TableError,
+            core.PredictionError, NgspiceError, ValueError, CommandError) as exc:
         print(f"{PROG}: error: {' '.join(str(exc).split())}", file=sys.stderr)
         return 2
     except OSError as exc:

@@ -22,6 +22,16 @@ def built():
     return paths
 
 
+@pytest.fixture(scope="session")
+def table_dir():
+    """build/tables, made by `make build`; fails when a table is missing."""
+    folder = ROOT / "build" / "tables"
+    missing = [d + "_" + p for d in ("sg13_hv_nmos", "sg13_hv_pmos", "npn13G2", "rppd")
+               for p in ("tt", "ss", "ff") if not (folder / (d + "_" + p + ".npz")).is_file()]
+    assert not missing, "run `make build` first; missing tables: %s" % ", ".join(missing)
+    return folder
+
+
 @pytest.fixture
 def kit_env(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))

@@ -8,8 +8,10 @@ is the project's architecture document; what is not built yet stands in `signoff
 
 ## Set-up on a fresh machine
 
-    make demo     # builds gilbert_core and prints its conversion gain at tt after extraction
-    make check    # the CI command: build, the kit's KLayout LVS, pytest, signoff run
+    make demo     # builds gilbert_core and the device tables, prints the hand analysis of the
+                  # core at three corners and its conversion gain at tt after extraction
+    make check    # the CI command: build, the kit's KLayout LVS, pytest, signoff run, the
+                  # hand gain against signoff's within 1 dB
 
 `make demo` is the main job on the embedded default (sizing/gilbert_core.yaml). `make check`
 passes the tests. CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
@@ -23,45 +25,55 @@ passes the tests. CI runs `bash .ci/run`, which installs what it uses and calls 
 | KLayout 0.30 (`klayout -zz`) | layout generators (layout/*.py) |
 | the kit's KLayout LVS (`run_lvs.py`, deck sg13g2.lvs, run with `$PYTHON_EXE`) | `make lvs-kit` on every cell |
 | xschem 3.4 | schematics (xschem/*.sch) to SPICE netlists |
-| ngspice 45 | benches (benches/*.sp), run by signoff |
+| ngspice 45 | benches (benches/*.sp), run by signoff; the device tables (`lean-bias tables`) |
 | Magic, Netgen | run by signoff for extraction and its lvs |
 | Python 3.11, make, patch | the package `lean_bias` in `.venv`, the tests |
 
 signoff's lvs does not compare resistor bodies (rppd w, l, b). The kit's KLayout LVS does, and
 fails on any property error: `make lvs-kit` runs it on every cell (design review R2).
 
+## Commands
+
+    lean-bias tables --device npn13G2 --corners tt,ss,ff   # also sg13_hv_nmos, sg13_hv_pmos, rppd
+    lean-bias predict gilbert_core [--against VALUES_CSV]   # hand analysis at the locked corners
+    lean-bias schematic gilbert_core --check                # schematic against the sizing record
+
+The tables are ngspice sweeps at the temperature and grades of each locked corner, written to
+build/tables (DEVICE_PROCESS.npz, and a PNG a device). The hand analysis (lean_bias/analysis)
+reads them. The analysis note gives every figure with its test or run.
+
 ## Layout of the repository
 
-    lean_bias/   the tool: sizing-record reader, xschem writer, CDL writer, layout helpers,
-                 checks (the kit's LVS step), bench readers, cost measurement
+    lean_bias/   the tool: kit corners, ngspice runs, device tables, hand analysis, sizing-record
+                 reader, xschem writer, CDL writer, layout helpers, checks (the kit's LVS step),
+                 bench readers, cost measurement
     sizing/      one sizing record a cell: the one source of its device sizes
-    xschem/      schematics and symbols; `lean-bias schematic CELL --check` compares them
-                 with the sizing record
+    xschem/      schematics and symbols
     layout/      one generator a cell (KLayout Python on klayout.db, SG13_dev PCells)
     benches/     ngspice decks, one a bench
     signoff/     rx_mixer.toml, rx_mixer.limits.toml (the locked specification), pending
     studies/     short simulations behind review findings
-    docs/        budget, review table
-    doc/         design review cases (reStructuredText)
+    doc/         the design review table, the analysis note, the cell report, the budget
     tests/       pytest; tests/cases (own inputs), tests/faults (patches, each a deliberate test bug)
 
 ## State
 
 | cell | drawn | DRC (kit deck) | signoff lvs, pex | kit LVS | bench |
 |---|---|---|---|---|---|
-| gilbert_core | yes | clean | pass | match | core_gain (project stretch row) |
+| gilbert_core | yes | clean | pass ("rc") | match | core_gain (project stretch row) |
 | bias_gen, dac, cmfb, rx_mixer | no | | | | |
 
 Conversion gain of gilbert_core alone (bench-side 2 mA tail, LO 0.316 V peak at 2.400 GHz,
-RF 1 mV peak at 2.401 GHz, IF 1 MHz), after extraction (parasitics = "c"), from
-`signoff run signoff/rx_mixer.toml` in the clean-clone CI run of 2026-12-21
-(build/signoff/rx_mixer/spec/values.csv):
+RF 1 mV peak at 2.401 GHz, IF 1 MHz), after extraction with parasitics = "rc", from
+`signoff run signoff/rx_mixer.toml` in the clean-clone CI run of 2026-12-21 for this landing
+(build/signoff/rx_mixer/spec/values.csv), beside the hand prediction of `make predict`:
 
-| corner | gain_db | limit of the project row core_gain (stretch) |
-|---|---|---|
-| tt | 7.163 dB | >= 6 dB |
-| ss_hot | 6.937 dB | >= 6 dB |
-| ff_cold | 7.411 dB | >= 6 dB |
+| corner | gain_db | hand prediction | limit of the project row core_gain (stretch) |
+|---|---|---|---|
+| tt | 6.967 dB | 7.275 dB | >= 6 dB |
+| ss_hot | 6.759 dB | 7.135 dB | >= 6 dB |
+| ff_cold | 7.191 dB | 7.442 dB | >= 6 dB |
 
-The cell's report, with its sizes, checks and the wire-resistance stand-in, is
-docs/gilbert_core.md. Costs are in docs/budget.md. The review table is docs/review.md.
+The cell report (gilbert_core) has its sizes, checks and the wire-resistance stand-in. The
+analysis note has the device tables and the hand equations. The budget document has the
+costs, and the design review table the findings R1..R24 with their state.

@@ -42,8 +42,12 @@ section 2).
 | check | result | run |
 |---|---|---|
 | DRC, the kit's deck (signoff drc) | clean | clean-clone CI run of 2026-12-21 |
-| signoff lvs, pex (parasitics = "c") | pass | same |
+| signoff lvs, pex (parasitics = "rc") | pass: 201.2 fF and 203 wire resistors | same |
 | the kit's KLayout LVS (`make lvs-kit`) | match, 15 device pairs, 13 net pairs | same |
+
+signoff's pex notes that Magic extracts no resistance in the wires to an npn13G2. The wires
+between rppd, cap_cmim and pins carry their resistance; those that end on an npn13G2 terminal
+carry capacitance only (pending row extraction:gilbert_core:wire_r).
 
 ## Conversion gain
 
@@ -51,20 +55,21 @@ Conditions: bench-side 2.0 mA tail; LO 0.316 V peak differential at 2.400 GHz on
 1 mV peak EMF at 2.401 GHz through 50 ohm in total on 1.7 V; IF 1 MHz over one whole IF
 period after 20 ns; 20 ps maximum step (benches/core_gain.sp).
 
-| corner | extracted (C only) | schematic | project row core_gain (stretch) |
-|---|---|---|---|
-| tt | 7.163 dB | 7.145 dB | >= 6 dB |
-| ss_hot | 6.937 dB | | >= 6 dB |
-| ff_cold | 7.411 dB | | >= 6 dB |
+| corner | extracted, "rc" | extracted, "c" | schematic | hand prediction | project row core_gain (stretch) |
+|---|---|---|---|---|---|
+| tt | 6.967 dB | 7.163 dB | 7.145 dB | 7.275 dB | >= 6 dB |
+| ss_hot | 6.759 dB | 6.937 dB | | 7.135 dB | >= 6 dB |
+| ff_cold | 7.191 dB | 7.411 dB | | 7.442 dB | >= 6 dB |
 
-- Extracted values: `signoff run signoff/rx_mixer.toml`, clean-clone CI run of 2026-12-21
+- "rc": `signoff run signoff/rx_mixer.toml`, clean-clone CI run of 2026-12-21 for this landing
   (build/signoff/rx_mixer/spec/values.csv).
-- Schematic value: `signoff sim signoff/rx_mixer.toml core_gain --corner tt --schematic`.
-- Hand estimate: G = eta (2/pi) Gm RL with eta 0.989, Gm = 1 / (208 + about 30) ohm and RL 900
-  ohm gives 2.38, or 7.5 dB. This is an estimate; lean_bias.analysis (order of work 2) will
-  carry it with its test.
+- "c": the same command in the clean-clone CI run of the first landing, 2026-12-21.
+- Schematic: `signoff sim signoff/rx_mixer.toml core_gain --corner tt --schematic`.
+- Hand prediction: `lean-bias predict gilbert_core` from the device tables (the analysis note,
+  section "gilbert_core at its own operating point"). `make predict` holds it within 1 dB of
+  the "rc" figures at each corner.
 
-## Wire resistance (stand-in, pending row extraction:gilbert_core:wire_r)
+## Wire resistance at the npn13G2 terminals (stand-in, pending row extraction:gilbert_core:wire_r)
 
 The generator enters each drawn route into a graph of resistors: Metal length / width x the
 sheet resistance, and cuts at 9 ohm (Via1..Via3) and 17 ohm (Cont). The sheet resistances are
@@ -93,3 +98,8 @@ TAIL path against a hand calculation of 7.235 ohm.
 - `.venv/bin/python studies/wire_r/run.py` puts half of each net's worst path in series with
   every terminal of that net, on the schematic at tt. The gain moves from 7.145 dB to 6.860 dB
   (-0.28 dB).
+- The "rc" extraction moves core_gain by -0.196 dB (tt), -0.178 dB (ss_hot) and -0.220 dB
+  (ff_cold) against "c". It carries the wires without an npn13G2 terminal (loads, degeneration,
+  caps, pins); the stand-in carries every terminal, npn13G2 included, as a single worst path,
+  an upper bound. The two are not additive: the stand-in counts the RL and RE terminal wires
+  that "rc" now extracts.

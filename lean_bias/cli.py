@@ -2,9 +2,8 @@ from __future__ import annotations
 
 import argparse
 import sys
-from pathlib import Path
-
 import time
+from pathlib import Path
 
 from . import kit, sizing, tables, xschem
 from .analysis import core

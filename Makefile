@@ -1,14 +1,18 @@
 # lean-bias: `make demo` runs the main job on the embedded default; `make check` is the CI command.
 #
 #   make install   Python venv (.venv) with the package and its test tools
-#   make build     every layout, netlist, device table and bench input from source into build/
+#   make build     every layout, netlist, device table and bench input from source into build/;
+#                  the committed sizing records and schematic must be what `size mixer` writes
 #   make lvs-kit   the kit's KLayout LVS on every cell (design review R2)
 #   make test      pytest
 #   make signoff   signoff run signoff/rx_mixer.toml (only SIGNOFF PASS is signed off)
 #   make predict   the hand analysis of gilbert_core against signoff's core_gain, within 1 dB
+#   make explain   each prediction of gilbert_core beside signoff's gain and a schematic .op
 #   make budget    ms a time point of a 10 k-point transient of the extracted gilbert_core at tt
-#   make check     build, lvs-kit, test, signoff, predict and budget; fails when any fails
-#   make demo      build gilbert_core and print its gain at tt after extraction
+#   make check     build, lvs-kit, test, signoff, predict, explain and budget; fails when any
+#                  fails
+#   make demo      size rx_mixer from specs/rx_mixer_2g4.yaml, build gilbert_core and print its
+#                  gain at tt after extraction
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -31,8 +35,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem wants a ~/.xschem folder: give it its own HOME under build/.
 XHOME := $(CURDIR)/build/xhome
 
-.PHONY: install build schematics netlists layouts tables lvs-kit test signoff predict budget \
-    check demo clean
+.PHONY: install build schematics netlists layouts tables sizes lvs-kit test signoff predict \
+    explain budget check demo clean
 
 install: $(VENV)/.installed
 
@@ -42,7 +46,7 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install -q -e '.[test]'
 	touch $@
 
-build: install schematics netlists layouts tables
+build: install schematics netlists layouts tables sizes
 
 # The committed schematics must equal what the writer makes from the sizing records.
 schematics: install
@@ -76,6 +80,9 @@ tables: $(foreach d,$(TABLE_DEVICES),build/tables/$(d)_tt.npz)
 build/tables/%_tt.npz: $(TABLE_SOURCES) $(VENV)/.installed
 	$(VENV)/bin/lean-bias tables --device $* --corners tt,ss,ff --out build/tables
 
+sizes: tables
+	$(VENV)/bin/lean-bias size mixer --spec specs/rx_mixer_2g4.yaml --check
+
 lvs-kit: build
 	for c in $(CELLS); do \
 	    $(PY) -m lean_bias.checks.kit_lvs --gds build/gds/$$c.gds --cdl build/netlist/$$c.cdl \
@@ -92,13 +99,18 @@ signoff: build
 predict: install
 	$(VENV)/bin/lean-bias predict gilbert_core --against build/signoff/rx_mixer/spec/values.csv
 
+# Needs the report of the last `make signoff`, made from the netlist and bench of this build.
+explain: build
+	$(VENV)/bin/lean-bias explain mixer
+
 # Needs the core_gain run folder of the last `make signoff`.
 budget: install
 	$(PY) -m lean_bias.budget build/signoff/rx_mixer/spec/core_gain/tt --stop 200n --work build/budget
 
-check: build lvs-kit test signoff predict budget
+check: build lvs-kit test signoff predict explain budget
 
 demo: build
+	$(VENV)/bin/lean-bias size mixer --spec specs/rx_mixer_2g4.yaml --check
 	$(VENV)/bin/lean-bias predict gilbert_core
 	signoff sim signoff/rx_mixer.toml core_gain --corner tt
 

@@ -2,10 +2,10 @@
 *
 * Sources. Bias levels are the sizing record's (sizing/gilbert_core.yaml, bias); a test
 * compares them. The tail is a bench-side ideal current source: gilbert_core has no tail device.
-* LO: 0.316 V peak differential (0 dBm into 50 ohm) on 2.4 V. RF: 1 mV peak EMF differential
-* through Rs = 50 ohm in total, on 1.7 V.
-.param vb_lo = 2.4
-.param vb_rf = 1.7
+* LO: 0.316 V peak differential (0 dBm into 50 ohm) on vb_lo. RF: 1 mV peak EMF differential
+* through Rs = 50 ohm in total, on vb_rf.
+.param vb_lo = 2.37
+.param vb_rf = 1.69
 .param i_tail = 2.0m
 .param a_lo = 0.316
 .param a_rf = 1m

@@ -43,9 +43,11 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - high
      - RL 900 ohm, RE 208 ohm, VB_RF 1.7 V, temperature-flat reference drop; the stack as a
        sizer inequality over every listed point
-     - ``lean-bias predict gilbert_core`` prints V_CE of the bare core at the LO crossing
-       (quad 0.69 V at ss_hot)
-     - waits: ``size mixer`` (issue 7), op and stress benches
+     - ``lean-bias size mixer`` refuses a sizing that misses any of 108 points; worst margin
+       +0.053 V (quad, ss_hot, code -15, LO peak, reference +2 sigma); ``tests/test_stack.py``
+       (the R3 point by hand and against a schematic .op within 1.3 mV, a case just past each
+       floor and the ceiling, the R3 case itself refused)
+     - covered by the sizer; op and stress benches wait (order of work 5, 7)
    * - R4 two hand equations
      - eta written with pi/4 gives 0.494 at 0.316 V (6 dB); gm taken as Ic/VT at Nx 1, 1 mA
      - high
@@ -134,7 +136,7 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - floor = the larger of 0.4 V and the isothermal knee from the npn13G2 table
      - ``lean-bias tables``; the knee at Nx 1 and 2, 0.5 and 1.0 mA, three corners (the
        analysis note)
-     - covered; the stack uses it in issue 7
+     - covered; the sizer's stack takes the larger of 0.4 V and the knee at each point
    * - R16 point count
      - 20 ns + 1 us at 20 ps is 51 008 points, not 75 k
      - low
@@ -159,8 +161,9 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - outputs at VB_LO: quad V_BC +0.245 V at ss_hot, LO peak
      - high
      - the stack counts the DAC and CMFB common-mode currents; benches print the largest V_BC
-     - none yet
-     - waits: ``size mixer`` (issue 7), op and stress benches
+     - ``lean-bias size mixer`` prints the largest V_BC beside the smallest V_CE: +0.361 V at
+       ss_hot, code -15, LO peak, reference +2 sigma, with V_CE 0.453 V
+     - covered by the sizer; op and stress benches wait (order of work 5, 7)
    * - R20 knee from a DC table
      - self-heating (selft = 1) inflates gm: at Nx 1, 0.568 mA the DC knee is 0.60 V (tt)
        and 0.85 V (ff_cold) against about 0.2 and 0.15 V isothermal
@@ -180,16 +183,19 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
        can't reach 2.4 V
      - medium
      - sg13_hv_pmos source followers with a replica of their VSG
-     - the sg13_hv_pmos table (``lean-bias tables``)
-     - waits: ``size mixer`` (issue 7), bias_gen
+     - the stack's follower terms (source headroom and gate room, from the sg13_hv_pmos
+       table): least margin +0.613 V (VB_RF gate, ff_cold)
+     - the sizer covers the headroom; the followers wait for bias_gen (order of work 4)
    * - R23 gain margin
      - ss_hot: 6.76 dB after rc extraction, less 0.3 dB (CMFB sense pair), 0.28 dB (wires)
        and 0.1 dB (tail): about 6.1 dB
      - high
      - the sizer counts these loads and targets at least 7.0 dB at every corner, from Gm
-     - ``make predict``: the bare core's hand gain against signoff's core_gain at three
-       corners
-     - waits: ``size mixer`` (issue 7) and the extracted rx_mixer
+     - ``lean-bias size mixer``: RE 187 ohm gives a block gain of 7.50, 7.22, 7.80 dB (tt,
+       ss_hot, ff_cold) with the loads counted; ``make predict`` and ``make explain`` hold the
+       bare core's prediction within 1 dB of core_gain (+0.34, +0.41, +0.29 dB)
+     - waits: the extracted rx_mixer (order of work 7); the bare core's prediction runs 0.3 to
+       0.4 dB high, so the block may land near 6.8 dB at ss_hot
    * - R24 operating points
      - one .op and .ac took 0.25 to 0.28 s; psrr_mc, psrr and dac need about 4 200
      - medium

@@ -26,7 +26,7 @@ ROOT = os.path.abspath(globals().get("root", None) or os.getcwd())
 sys.path.insert(0, ROOT)
 
 from lean_bias import sizing  # noqa: E402
-from lean_bias.layout.draw import CUT_OHM, SHEET_OHM, Drawer  # noqa: E402
+from lean_bias.layout.draw import CUT_OHM, SHEET_OHM, Drawer, snap  # noqa: E402
 
 OUT = globals().get("out", None) or os.path.join(ROOT, "build/gds/gilbert_core.gds")
 REC = globals().get("record", None) or os.path.join(ROOT, "sizing/gilbert_core.yaml")
@@ -400,8 +400,8 @@ def main():
     cap_x = rx2 + 3.0 - cb.left
     h = y_top - 0.0
     cap_gap = 4.0
-    y_c2 = (h - cap_gap) / 2 - cb.height() - cb.bottom + 0.0
-    y_c1 = (h + cap_gap) / 2 - cb.bottom
+    y_c2 = snap((h - cap_gap) / 2 - cb.height() - cb.bottom)
+    y_c1 = snap(y_c2 + cb.height() + cap_gap)
     if y_c2 + cb.bottom < ry1:
         y_c2 = ry1 - cb.bottom
         y_c1 = y_c2 + cb.height() + cap_gap

@@ -1,12 +1,16 @@
 from __future__ import annotations
 
 import argparse
+import difflib
 import sys
 import time
 from pathlib import Path
 
-from . import kit, sizing, tables, xschem
-from .analysis import core
+import yaml
+
+from . import explain, kit, sizing, spec, tables, xschem
+from .analysis import core, stack
+from .size import mixer
 from .ngspice import NgspiceError
 
 PROG = "lean-bias"
@@ -94,6 +98,67 @@ def _predict(args: argparse.Namespace) -> int:
     return 0 if ok else 1
 
 
+def _size(args: argparse.Namespace) -> int:
+    if args.block != "mixer":
+        raise CommandError("size knows mixer only, not %r" % args.block)
+    root = Path(args.root)
+    the_spec = spec.load(root / args.spec, root / args.limits)
+    devices = stack.TableDevices(the_spec.corners, root / args.tables)
+    sized = mixer.size(the_spec, devices)
+    for line in sized.lines:
+        print(line)
+    _print_stack(sized)
+
+    texts = {"sizing/gilbert_core.yaml": mixer.record_text(sized, args.spec),
+             "sizing/legs.yaml": mixer.legs_text(sized, args.spec)}
+    record = sizing.from_data(yaml.safe_load(texts["sizing/gilbert_core.yaml"]),
+                              "sizing/gilbert_core.yaml")
+    sch_rel = "xschem/gilbert_core.sch"
+    if args.check:
+        diffs = []
+        for rel, text in texts.items():
+            path = root / rel
+            old = path.read_text(encoding="utf-8") if path.is_file() else ""
+            if old != text:
+                diffs.append("".join(difflib.unified_diff(
+                    old.splitlines(keepends=True), text.splitlines(keepends=True),
+                    fromfile="a/" + rel, tofile="b/" + rel)))
+        diffs.append(xschem.check(root / sch_rel, record, label=sch_rel))
+        diffs = [d for d in diffs if d]
+        if diffs:
+            sys.stdout.write("".join(diffs))
+            print("size mixer: the committed record, legs or schematic differ from what "
+                  "%s writes; run `%s size mixer --spec %s`" % (args.spec, PROG, args.spec),
+                  file=sys.stderr)
+            return 1
+        print("size mixer: sizing/gilbert_core.yaml, sizing/legs.yaml and %s match" % sch_rel)
+        return 0
+    for rel, text in texts.items():
+        (root / rel).write_text(text, encoding="utf-8")
+        print("size mixer: wrote %s" % rel)
+    xschem.write(root / sch_rel, record)
+    print("size mixer: wrote %s" % sch_rel)
+    return 0
+
+
+def _print_stack(sized) -> None:
+    found = {}
+    for level in sized.levels:
+        for margin in level.margins:
+            key = (margin.what, margin.floor)
+            if key not in found or margin.margin_v < found[key][1].margin_v:
+                found[key] = (level, margin)
+    print("stack, %d points; least margin of each term:" % len(sized.levels))
+    for level, margin in found.values():
+        print("  %s at %s" % (margin, level.point))
+    low = min(sized.levels, key=lambda level: level.vce_quad_min_v)
+    high = max(sized.levels, key=lambda level: level.vbc_quad_max_v)
+    print("quad: smallest V_CE %.3f V at %s; largest V_BC %+.3f V at %s"
+          % (low.vce_quad_min_v, low.point, high.vbc_quad_max_v, high.point))
+    level, margin = stack.worst(sized.levels)
+    print("worst margin %+.3f V (%s) at %s" % (margin.margin_v, margin.what, level.point))
+
+
 def _parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(
         prog=PROG, description="Sizing tool for RF bias on the IHP SG13G2 kit."
@@ -133,6 +198,32 @@ def _parser() -> argparse.ArgumentParser:
     p.add_argument("--row", default="core_gain", help="the row of VALUES_CSV to compare")
     p.add_argument("--root", default=".", metavar="DIR", help="project root (default: .)")
     p.set_defaults(func=_predict)
+
+    p = sub.add_parser("explain", help="hand prediction beside simulation, a figure a line")
+    p.add_argument("cell", metavar="CELL", help="mixer (its gilbert_core for now)")
+    p.add_argument("--values", default="build/signoff/rx_mixer/spec/values.csv",
+                   help="signoff's spec/values.csv")
+    p.add_argument("--report", default="build/signoff/rx_mixer/report.json",
+                   help="signoff's report.json")
+    p.add_argument("--tables", default="build/tables", help="folder of the tables")
+    p.add_argument("--limits", default=kit.LIMITS, help="the locked limits file")
+    p.add_argument("--corners", default=None, help="some of the locked corners (default all)")
+    p.add_argument("--bench", default="benches/core_gain.sp", help="deck giving the LO level")
+    p.add_argument("--netlist", default="build/netlist/gilbert_core.spice",
+                   help="schematic netlist of gilbert_core")
+    p.add_argument("--work", default="build/explain", help="folder of the .op runs")
+    p.add_argument("--png", default="build/explain/gain.png", help="chart of the gains")
+    p.add_argument("--root", default=".", metavar="DIR", help="project root (default: .)")
+    p.set_defaults(func=explain.command)
+    p = sub.add_parser("size", help="size a block from its spec and the device tables")
+    p.add_argument("block", metavar="BLOCK", help="mixer")
+    p.add_argument("--spec", default="specs/rx_mixer_2g4.yaml", help="the design intent")
+    p.add_argument("--tables", default="build/tables", help="folder of the tables")
+    p.add_argument("--limits", default=kit.LIMITS, help="the locked limits file")
+    p.add_argument("--check", action="store_true",
+                   help="do not write; exit 1 when a committed record or schematic differs")
+    p.add_argument("--root", default=".", metavar="DIR", help="project root (default: .)")
+    p.set_defaults(func=_size)
     return parser
 
 
@@ -142,7 +233,8 @@ def main(argv=None) -> int:
     try:
         return args.func(args)
     except (sizing.SizingError, xschem.SchematicError, kit.KitError, tables.TableError,
-            core.PredictionError, NgspiceError, ValueError, CommandError) as exc:
+            core.PredictionError, explain.ExplainError, NgspiceError, ValueError,
+            CommandError, spec.SpecError, stack.StackError, mixer.SizerError) as exc:
         print(f"{PROG}: error: {' '.join(str(exc).split())}", file=sys.stderr)
         return 2
     except OSError as exc:

@@ -406,6 +406,10 @@ class MosTable(_Table):
 class NpnTable(_Table):
     KEYS = NPN_ARRAYS + ("nx", "vce", "ib_unit")
 
+    def __init__(self, path, arrays):
+        super().__init__(path, arrays)
+        self._curves = {}
+
     def _row(self, nx):
         hits = np.flatnonzero(self.arrays["nx"] == nx)
         if len(hits) != 1:
@@ -420,10 +424,15 @@ class NpnTable(_Table):
             raise TableError("%s: Ic %g A is outside %g..%g A at Nx %d, VCE %g V"
                              % (self.path, ic, ics[0], ics[-1], self.arrays["nx"][n],
                                 self.arrays["vce"][k]))
-        values = self.arrays[figure][n, k, :count]
-        if (values > 0).all():
-            return float(np.exp(PchipInterpolator(np.log(ics), np.log(values))(math.log(ic))))
-        return float(PchipInterpolator(np.log(ics), values)(math.log(ic)))
+        key = (figure, n, k)
+        if key not in self._curves:
+            values = self.arrays[figure][n, k, :count]
+            positive = bool((values > 0).all())
+            curve = PchipInterpolator(np.log(ics), np.log(values) if positive else values)
+            self._curves[key] = (curve, positive)
+        curve, positive = self._curves[key]
+        value = float(curve(math.log(ic)))
+        return math.exp(value) if positive else value
 
     def at(self, figure, nx, ic, vce):
         """A figure at Nx, collector current (A) and V_CE (V)."""

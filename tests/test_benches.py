@@ -18,26 +18,29 @@ def test_numbers_with_suffixes():
 def test_core_gain_deck_bias_is_the_records():
     rec = sizing.load(ROOT / "sizing/gilbert_core.yaml")
     params = check_bias((ROOT / "benches/core_gain.sp").read_text(), rec)
-    assert params["vb_lo"] == pytest.approx(2.4)
+    assert params["vb_lo"] == pytest.approx(rec.bias["vb_lo_v"])
     assert params["i_tail"] == pytest.approx(2.0e-3)
 
 
-DECK = ".param vb_lo = 2.4\n.param vb_rf = 1.7\n.param i_tail = %s\n"
+def deck(tail):
+    rec = sizing.load(ROOT / "sizing/gilbert_core.yaml")
+    return ".param vb_lo = %r\n.param vb_rf = %r\n.param i_tail = %s\n" % (
+        rec.bias["vb_lo_v"], rec.bias["vb_rf_v"], tail)
 
 
 def test_tail_just_inside_and_just_past():
     rec = sizing.load(ROOT / "sizing/gilbert_core.yaml")
-    check_bias(DECK % "2.000000001m", rec)            # 0.5e-9 relative: equal
+    check_bias(deck("2.000000001m"), rec)            # 0.5e-9 relative: equal
     with pytest.raises(BenchError, match="i_tail"):
-        check_bias(DECK % "2.000000004m", rec)        # 2e-9 relative: differs
+        check_bias(deck("2.000000004m"), rec)        # 2e-9 relative: differs
     with pytest.raises(BenchError, match="i_tail"):
-        check_bias(DECK % "1.999999996m", rec)
+        check_bias(deck("1.999999996m"), rec)
 
 
 def test_missing_and_garbled_params_fail():
     rec = sizing.load(ROOT / "sizing/gilbert_core.yaml")
     with pytest.raises(BenchError, match="vb_rf is missing"):
-        check_bias(".param vb_lo = 2.4\n.param i_tail = 2m\n", rec)
+        check_bias(".param vb_lo = %r\n.param i_tail = 2m\n" % rec.bias["vb_lo_v"], rec)
     with pytest.raises(BenchError, match="line 1"):
         deck_params(".param vb_lo = 2,4\n")
     with pytest.raises(BenchError, match="twice"):

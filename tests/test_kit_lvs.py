@@ -11,6 +11,7 @@ import sys
 
 import pytest
 
+from lean_bias import sizing
 from lean_bias.checks import kit_lvs
 from conftest import FAULTS, ROOT
 
@@ -43,8 +44,12 @@ def patched_gds(patch, tmp_path):
     return out
 
 
-@pytest.mark.parametrize("patch, drawn_l", [("short_rl_layout.patch", "l=3.338"),
-                                            ("rl_10nm_short_layout.patch", "l=6.665")])
+RL_UM = sizing.load(ROOT / "sizing/gilbert_core.yaml").groups["rl"].size["l_um"]
+
+
+@pytest.mark.parametrize("patch, drawn_l", [("short_rl_layout.patch", "l=%.4g" % (RL_UM / 2)),
+                                            ("rl_10nm_short_layout.patch",
+                                             "l=%.4g" % (RL_UM - 0.01))])
 def test_shorter_rl_in_layout_fails(patch, drawn_l, built, kit_env, tmp_path):
     gds = patched_gds(patch, tmp_path)
     res = lvs(gds, built["cdl"], tmp_path / "lvs")

@@ -30,8 +30,9 @@ def test_units_of_the_core():
 def test_core_op_at_tt_against_hand_sums(tt):
     """Equal current density in each unit of the input pair and of the quad (0.25 mA a unit
     of Nx 1 and 0.5 mA a unit of Nx 2) gives equal VBE, so V_CE of the input pair is
-    VB_LO - VB_RF = 0.700 V; the outputs sit one load drop of about 1 mA below VDD."""
-    assert tt.vce_input_v == pytest.approx(0.700, abs=0.005)
+    VB_LO - VB_RF; the outputs sit one load drop of about 1 mA below VDD."""
+    vce = RECORD.bias["vb_lo_v"] - RECORD.bias["vb_rf_v"]
+    assert tt.vce_input_v == pytest.approx(vce, abs=0.005)
     assert tt.v_out_v == pytest.approx(3.3 - 2 * tt.ic_quad_a * tt.rl_ohm, abs=1e-9)
     assert tt.ic_input_a == pytest.approx(1e-3, rel=0.005)
     assert tt.eta == pytest.approx(0.989, abs=0.0005)
@@ -132,11 +133,15 @@ def test_predict_command_exit_codes(table_dir, tmp_path):
                                "--tables", str(table_dir), "--against", str(path)],
                               capture_output=True, text=True, cwd=ROOT)
 
-    near = "row,where,value\ncore_gain,tt,7.0\ncore_gain,ss_hot,6.8\ncore_gain,ff_cold,7.2\n"
+    gain = {c: core.operating_point(RECORD, c, 0.316, table_dir, LIMITS).gain_db
+            for c in ("tt", "ss_hot", "ff_cold")}
+    near = "row,where,value\n" + "".join("core_gain,%s,%.3f\n" % (c, g - 0.3)
+                                        for c, g in gain.items())
     res = predict(near)
     assert res.returncode == 0, res.stdout + res.stderr
     assert "worst corner" in res.stdout
-    res = predict(near.replace("6.8", "5.0"))
+    res = predict(near.replace("ss_hot,%.3f" % (gain["ss_hot"] - 0.3),
+                               "ss_hot,%.3f" % (gain["ss_hot"] - 1.01)))
     assert res.returncode == 1 and "ss_hot gain" in res.stdout and "OUTSIDE" in res.stdout
     res = predict("row,where,value\ncore_gain,tt,7.0\n")
     assert res.returncode == 2 and "no simulated value" in res.stderr
@@ -152,8 +157,10 @@ def self_mixing(tmp_path_factory):
     assert netlist.is_file(), "run `make build` first"
     work = tmp_path_factory.mktemp("self_mixing")
     template = (CASES / "self_mixing_core.sp").read_text()
-    jobs = [Job(str(dbc), template.replace("NETLIST", str(netlist))
-                .replace("LEVEL_DBC", str(dbc)), str(work / ("dbc%d" % -dbc)))
+    template = (template.replace("NETLIST", str(netlist))
+                .replace("VB_LO", repr(RECORD.bias["vb_lo_v"]))
+                .replace("VB_RF", repr(RECORD.bias["vb_rf_v"])))
+    jobs = [Job(str(dbc), template.replace("LEVEL_DBC", str(dbc)), str(work / ("dbc%d" % -dbc)))
             for dbc in (-30, -10)]
     out = {}
     for name, log in run_all(jobs, 2, progress=lambda text: None).items():
@@ -174,7 +181,7 @@ def test_self_mixing_at_minus_30_dbc(tt, self_mixing):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="miss:analysis:si_minus_10dbc: the linear dI equation "
-                   "gives 12.9 % at -10 dBc coupled LO, the schematic 11.3 %: 0.1 V peak "
+                   "gives 14.1 % at -10 dBc coupled LO, the schematic 12.2 %: 0.1 V peak "
                    "compresses the degenerated pair")
 def test_self_mixing_at_minus_10_dbc(tt, self_mixing):
     assert self_mixing[-10] == pytest.approx(hand_si(tt, -10), rel=0.05)

@@ -168,7 +168,7 @@ C {lab_pin.sym} 1020 430 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 400 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 100 -250 0 0 {name=RL1
 w=2e-06
-l=6.675e-06
+l=6.71e-06
 model=rppd
 body=VSS
 spiceprefix=X
@@ -179,7 +179,7 @@ C {lab_pin.sym} 100 -280 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 -220 0 1 {name=l74 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/rppd.sym} 300 -250 0 0 {name=RL2
 w=2e-06
-l=6.675e-06
+l=6.71e-06
 model=rppd
 body=VSS
 spiceprefix=X
@@ -190,7 +190,7 @@ C {lab_pin.sym} 300 -280 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 300 -220 0 1 {name=l76 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/rppd.sym} 500 650 0 0 {name=RE1
 w=4e-06
-l=2.935e-06
+l=2.615e-06
 model=rppd
 body=VSS
 spiceprefix=X
@@ -201,7 +201,7 @@ C {lab_pin.sym} 500 620 0 1 {name=l77 sig_type=std_logic lab=IEP}
 C {lab_pin.sym} 500 680 0 1 {name=l78 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/rppd.sym} 700 650 0 0 {name=RE2
 w=4e-06
-l=2.935e-06
+l=2.615e-06
 model=rppd
 body=VSS
 spiceprefix=X
@@ -212,7 +212,7 @@ C {lab_pin.sym} 700 620 0 1 {name=l79 sig_type=std_logic lab=IEN}
 C {lab_pin.sym} 700 680 0 1 {name=l80 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/rppd.sym} -100 -250 0 0 {name=RDL1
 w=2e-06
-l=6.675e-06
+l=6.71e-06
 model=rppd
 body=VSS
 spiceprefix=X
@@ -223,7 +223,7 @@ C {lab_pin.sym} -100 -280 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -100 -220 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 900 -250 0 0 {name=RDL2
 w=2e-06
-l=6.675e-06
+l=6.71e-06
 model=rppd
 body=VSS
 spiceprefix=X
@@ -234,7 +234,7 @@ C {lab_pin.sym} 900 -280 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 -220 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 100 650 0 0 {name=RDE1
 w=4e-06
-l=2.935e-06
+l=2.615e-06
 model=rppd
 body=VSS
 spiceprefix=X
@@ -245,7 +245,7 @@ C {lab_pin.sym} 100 620 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 680 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1300 650 0 0 {name=RDE2
 w=4e-06
-l=2.935e-06
+l=2.615e-06
 model=rppd
 body=VSS
 spiceprefix=X

@@ -8,17 +8,17 @@
 .param a_c = {a_lo * 10**(LEVEL_DBC/20)}
 
 VDD vdd 0 3.3
-VLOP lop 0 dc 2.4 sin(2.4 {a_lo/2} 2.4G)
-VLON lon 0 dc 2.4 sin(2.4 {-a_lo/2} 2.4G)
+VLOP lop 0 dc VB_LO sin(VB_LO {a_lo/2} 2.4G)
+VLON lon 0 dc VB_LO sin(VB_LO {-a_lo/2} 2.4G)
 ITAIL tail 0 2m
 
 * coupled LO, in phase with LOP - LON
-VRFP rfp 0 dc 1.7 sin(1.7 {a_c/2} 2.4G)
-VRFN rfn 0 dc 1.7 sin(1.7 {-a_c/2} 2.4G)
+VRFP rfp 0 dc VB_RF sin(VB_RF {a_c/2} 2.4G)
+VRFN rfn 0 dc VB_RF sin(VB_RF {-a_c/2} 2.4G)
 Xdut vdd 0 outp outn lop lon rfp rfn tail gilbert_core
 
 * reference without coupling
-VRF0 rf0 0 1.7
+VRF0 rf0 0 VB_RF
 ITAIL0 tail0 0 2m
 Xref vdd 0 outp0 outn0 lop lon rf0 rf0 tail0 gilbert_core
 

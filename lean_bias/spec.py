@@ -1,0 +1,102 @@
+import math
+import tomllib
+from dataclasses import dataclass
+
+import yaml
+
+from . import kit
+
+# group -> keys; every key is a number
+SCHEMA = {
+    "gain": ("target_tt_db", "over_limit_db"),
+    "signals": ("lo_peak_v", "lo_ghz", "rf_source_ohm", "if_mhz", "coupled_lo_dbc"),
+    "supply": ("vdd_v", "stress_vdd_v", "design_ma"),
+    "core": ("tail_ma", "load_drop_v", "c_load_pf", "quad_ma_per_nx", "input_ma_per_nx",
+             "units_per_device", "rl_w_um", "re_w_um"),
+    "dac": ("range_pct", "codes", "unit_l_um", "unit_gm_id"),
+    "cmfb": ("sense_kohm",),
+    "bias": ("reference_ua", "reference_sigma_pct", "stack_sigmas", "follower_ua",
+             "follower_l_um", "follower_gm_id", "source_gm_id", "tail_fixed_share"),
+    "wiring": ("wire_r_loss_db",),
+}
+WHOLE = {("core", "units_per_device"), ("dac", "codes"), ("bias", "stack_sigmas")}
+SIGNED = {("signals", "coupled_lo_dbc")}
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Spec:
+    path: str
+    cell: str
+    values: dict          # (group, key) -> number
+    corners: dict         # name -> kit.Corner
+    gain_min_db: float    # the locked conversion_gain minimum
+
+    def __getitem__(self, name):
+        group, key = name.split(".")
+        return self.values[(group, key)]
+
+
+def load(path, limits=kit.LIMITS):
+    path = str(path)
+    try:
+        with open(path, encoding="utf-8") as fh:
+            data = yaml.safe_load(fh)
+    except FileNotFoundError:
+        raise SpecError("%s: no such file" % path) from None
+    except (OSError, UnicodeDecodeError, yaml.YAMLError) as exc:
+        raise SpecError("%s: garbled: %s" % (path, " ".join(str(exc).split()))) from None
+    if not isinstance(data, dict):
+        raise SpecError("%s: garbled: the spec is not a mapping" % path)
+    _keys(path, "", data, ("cell", "kit") + tuple(SCHEMA))
+    try:
+        kit.check_kit(data["kit"])
+    except kit.KitError as exc:
+        raise SpecError("%s: kit: %s" % (path, exc)) from None
+    values = {}
+    for group, keys in SCHEMA.items():
+        entries = data[group]
+        if not isinstance(entries, dict):
+            raise SpecError("%s: %s: must be a mapping" % (path, group))
+        _keys(path, group + ".", entries, keys)
+        for key in keys:
+            values[(group, key)] = _number(path, group, key, entries[key])
+    return Spec(path, str(data["cell"]), values, kit.corners(limits), gain_minimum(limits))
+
+
+def _keys(path, where, data, keys):
+    for key in data:
+        if key not in keys:
+            raise SpecError("%s: %s%s: unknown key" % (path, where, key))
+    for key in keys:
+        if key not in data:
+            raise SpecError("%s: %s%s: missing key" % (path, where, key))
+
+
+def _number(path, group, key, value):
+    where = "%s: %s.%s" % (path, group, key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError("%s: %r is not a number" % (where, value))
+    if (group, key) in WHOLE and value != int(value):
+        raise SpecError("%s: %r is not a whole number" % (where, value))
+    if (group, key) not in SIGNED and value <= 0:
+        raise SpecError("%s: %r must be above 0" % (where, value))
+    return int(value) if (group, key) in WHOLE else float(value)
+
+
+def gain_minimum(limits=kit.LIMITS):
+    """The locked conversion_gain minimum in dB."""
+    try:
+        with open(limits, "rb") as fh:
+            data = tomllib.load(fh)
+    except FileNotFoundError:
+        raise SpecError("%s: no such file" % limits) from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
+        raise SpecError("%s: garbled: %s" % (limits, exc)) from None
+    rows = [row for row in data.get("spec", []) if row.get("name") == "conversion_gain"]
+    if len(rows) != 1 or not isinstance(rows[0].get("min"), (int, float)):
+        raise SpecError("%s: no single conversion_gain row with a minimum" % limits)
+    return float(rows[0]["min"])

@@ -8,12 +8,13 @@ is the project's architecture document; what is not built yet stands in `signoff
 
 ## Set-up on a fresh machine
 
-    make demo     # builds gilbert_core and the device tables, prints the hand analysis of the
-                  # core at three corners and its conversion gain at tt after extraction
+    make demo     # sizes rx_mixer from specs/rx_mixer_2g4.yaml, builds gilbert_core and the
+                  # device tables, prints the hand analysis of the core at three corners and
+                  # its conversion gain at tt after extraction
     make check    # the CI command: build, the kit's KLayout LVS, pytest, signoff run, the
-                  # hand gain against signoff's within 1 dB
+                  # hand gain against signoff's within 1 dB, explain
 
-`make demo` is the main job on the embedded default (sizing/gilbert_core.yaml). `make check`
+`make demo` is the main job on the embedded default spec (specs/rx_mixer_2g4.yaml). `make check`
 passes the tests. CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 
 ## Tools it needs
@@ -35,25 +36,34 @@ fails on any property error: `make lvs-kit` runs it on every cell (design review
 ## Commands
 
     lean-bias tables --device npn13G2 --corners tt,ss,ff   # also sg13_hv_nmos, sg13_hv_pmos, rppd
+    lean-bias size mixer --spec specs/rx_mixer_2g4.yaml     # sizing record, legs and schematic
+    lean-bias size mixer --check                            # exit 1 when a committed one differs
     lean-bias predict gilbert_core [--against VALUES_CSV]   # hand analysis at the locked corners
+    lean-bias explain mixer                                 # each prediction beside simulation
     lean-bias schematic gilbert_core --check                # schematic against the sizing record
 
 The tables are ngspice sweeps at the temperature and grades of each locked corner, written to
 build/tables (DEVICE_PROCESS.npz, and a PNG a device). The hand analysis (lean_bias/analysis)
-reads them. The analysis note gives every figure with its test or run.
+reads them. The analysis note gives every figure with its test or run. `size mixer` evaluates
+the output stack at 108 points and refuses a sizing that misses one; the sizing note has its
+method and figures. `explain mixer` needs the report of the last `make signoff` and draws
+build/explain/gain.png.
 
 ## Layout of the repository
 
     lean_bias/   the tool: kit corners, ngspice runs, device tables, hand analysis, sizing-record
                  reader, xschem writer, CDL writer, layout helpers, checks (the kit's LVS step),
                  bench readers, cost measurement
-    sizing/      one sizing record a cell: the one source of its device sizes
+    specs/       the design intent of rx_mixer (limits and corners come from the locked file)
+    sizing/      sizing records written by `size mixer`, the one source of device sizes, and
+                 the leg figures of the bias cells
     xschem/      schematics and symbols
     layout/      one generator a cell (KLayout Python on klayout.db, SG13_dev PCells)
     benches/     ngspice decks, one a bench
     signoff/     rx_mixer.toml, rx_mixer.limits.toml (the locked specification), pending
     studies/     short simulations behind review findings
-    doc/         the design review table, the analysis note, the cell report, the budget
+    doc/         the design review table, the analysis note, the sizing note, the cell report,
+                 the budget
     tests/       pytest; tests/cases (own inputs), tests/faults (patches, each a deliberate test bug)
 
 ## State
@@ -70,10 +80,11 @@ RF 1 mV peak at 2.401 GHz, IF 1 MHz), after extraction with parasitics = "rc", f
 
 | corner | gain_db | hand prediction | limit of the project row core_gain (stretch) |
 |---|---|---|---|
-| tt | 6.967 dB | 7.275 dB | >= 6 dB |
-| ss_hot | 6.759 dB | 7.135 dB | >= 6 dB |
-| ff_cold | 7.191 dB | 7.442 dB | >= 6 dB |
+| tt | 7.752 dB | 8.091 dB | >= 6 dB |
+| ss_hot | 7.544 dB | 7.951 dB | >= 6 dB |
+| ff_cold | 7.975 dB | 8.262 dB | >= 6 dB |
 
-The cell report (gilbert_core) has its sizes, checks and the wire-resistance stand-in. The
-analysis note has the device tables and the hand equations. The budget document has the
+The sizing note has the sizer's method, the stack's margins and the leg figures. The cell
+report (gilbert_core) has its sizes, checks and the wire-resistance stand-in. The analysis note
+has the device tables and the hand equations. The budget document has the
 costs, and the design review table the findings R1..R24 with their state.

@@ -106,28 +106,28 @@ From the thesis's stated inputs (`tests/test_reference_example.py`): tail 2.5 mA
 ## gilbert_core at its own operating point
 
 `lean-bias predict gilbert_core` solves the core's DC point from the tables (2.0 mA tail, the
-LO at its crossing, VB_LO 2.4 V, VB_RF 1.7 V, VDD 3.3 V, RL and RE from the rppd table at each
+LO at its crossing, VB_LO 2.37 V, VB_RF 1.69 V, VDD 3.3 V, RL and RE from the rppd table at each
 corner) and applies the equations with the isothermal gm of the input pair and the LO of the
 core_gain bench (0.316 V peak). `make predict` compares its gain with signoff's core_gain after
 extraction (parasitics = "rc") at each corner, tolerance 1 dB, and fails CI on a miss.
 
 | corner | RL | RE | V_CE input | V_CE quad | gm input | Gm | eta | predicted | signoff core_gain | difference | SI at -10 dBc |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 897.6 ohm | 207.7 ohm | 0.700 V | 0.824 V | 27.65 mS | 4.096 mS | 0.989 | 7.275 dB | 6.967 dB | +0.308 dB | 12.9 % |
-| ss_hot | 992.5 ohm | 228.1 ohm | 0.700 V | 0.691 V | 22.98 mS | 3.671 mS | 0.984 | 7.135 dB | 6.759 dB | +0.376 dB | 11.5 % |
-| ff_cold | 806.1 ohm | 188.2 ohm | 0.701 V | 0.964 V | 35.62 mS | 4.623 mS | 0.993 | 7.442 dB | 7.191 dB | +0.251 dB | 14.6 % |
+| tt | 902.1 ohm | 187.0 ohm | 0.680 V | 0.849 V | 27.66 mS | 4.477 mS | 0.989 | 8.091 dB | 7.752 dB | +0.340 dB | 14.1 % |
+| ss_hot | 997.6 ohm | 205.0 ohm | 0.680 V | 0.716 V | 22.98 mS | 4.012 mS | 0.984 | 7.951 dB | 7.544 dB | +0.407 dB | 12.6 % |
+| ff_cold | 810.1 ohm | 169.7 ohm | 0.681 V | 0.990 V | 35.63 mS | 5.056 mS | 0.993 | 8.262 dB | 7.975 dB | +0.286 dB | 16.0 % |
 
-Runs: `make predict` and `signoff run signoff/rx_mixer.toml` of the clean-clone CI run of
-2026-12-21 (build/signoff/rx_mixer/spec/values.csv).
+Runs: `make predict` and `signoff run signoff/rx_mixer.toml` on the sizer's record, the
+clean-clone CI run of 2026-12-21 (build/signoff/rx_mixer/spec/values.csv).
 
-- The prediction is high by 0.25 to 0.38 dB at every corner, within the 1 dB tolerance. The
-  schematic gives 7.145 dB at tt (the cell report), so 0.13 dB of the difference lies in what
+- The prediction is high by 0.29 to 0.41 dB at every corner, within the 1 dB tolerance. The
+  schematic gives 7.962 dB at tt (the cell report), so 0.13 dB of the difference lies in what
   the equation leaves out of the schematic, such as the quad's finite switching time and the
-  RF current lost in the capacitance of the QE nodes at 2.4 GHz, and 0.18 dB in the wiring that
+  RF current lost in the capacitance of the QE nodes at 2.4 GHz, and 0.21 dB in the wiring that
   extraction adds.
 - SI against a second simulation (`tests/test_predict.py`, the schematic at tt with the LO
-  coupled into RF in phase, SI from the pins): at -30 dBc the schematic gives 1.254 % against
-  the equation's 1.288 % (within 5 %). At -10 dBc it gives 11.3 % against 12.9 %: 0.1 V peak
+  coupled into RF in phase, SI from the pins): at -30 dBc the schematic gives 1.369 % against
+  the equation's 1.408 % (within 5 %). At -10 dBc it gives 12.2 % against 14.1 %: 0.1 V peak
   compresses the degenerated pair, which the linear equation leaves out. Listed as
   miss:analysis:si_minus_10dbc; the self-mixing study (order of work 10) will carry the
   large-signal case.

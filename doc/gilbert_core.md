@@ -2,8 +2,8 @@
 
 The Gilbert core of rx_mixer: npn13G2 quad Q3..Q6 over the npn13G2 pair Q1, Q2, rppd loads RL
 and degeneration RE, 1 pF cap_cmim on each output. It has no tail device: its benches feed TAIL
-from an ideal current source. Sizes: sizing/gilbert_core.yaml (first cut of the architecture,
-section 2).
+from an ideal current source. Sizes: sizing/gilbert_core.yaml, written by `lean-bias size
+mixer` (the sizing note).
 
 ## Devices
 
@@ -11,8 +11,8 @@ section 2).
 |---|---|---|---|
 | Q3..Q6 | npn13G2 | each two units of Nx = 1, le 0.9 um | 0.5 mA a device at balance |
 | Q1, Q2 | npn13G2 | each two units of Nx = 2 | 1.0 mA a device at balance |
-| RL1, RL2 | rppd | w 2.0 um, l 6.675 um, b 0 | 900.2 ohm |
-| RE1, RE2 | rppd | w 4.0 um, l 2.935 um, b 0 | 208.0 ohm |
+| RL1, RL2 | rppd | w 2.0 um, l 6.71 um, b 0 | 904.7 ohm |
+| RE1, RE2 | rppd | w 4.0 um, l 2.615 um, b 0 | 187.2 ohm |
 | C1, C2 | cap_cmim | 25.77 x 25.77 um | 1.000 pF |
 | dummies | npn13G2 Nx = 1 (6), rppd (4) | as their rows | C, B, E and both rppd ends on VSS |
 
@@ -34,15 +34,15 @@ section 2).
   Metal4 and a stack. The bottom plates (Metal5) go to the ring through a stack.
 - Labels: every port is labelled on its metal in the top cell, and so are the inner nets QEP,
   QEN, IEP and IEN.
-- Area: 7550 um2 (signoff figure gilbert_core.area_um2).
-- Wiring capacitance: 201 fF (gilbert_core.wiring_fF).
+- Area: 7521 um2 (signoff figure gilbert_core.area_um2).
+- Wiring capacitance: 200.7 fF (gilbert_core.wiring_fF).
 
 ## Checks
 
 | check | result | run |
 |---|---|---|
 | DRC, the kit's deck (signoff drc) | clean | clean-clone CI run of 2026-12-21 |
-| signoff lvs, pex (parasitics = "rc") | pass: 201.2 fF and 203 wire resistors | same |
+| signoff lvs, pex (parasitics = "rc") | pass: 200.7 fF and 203 wire resistors | same |
 | the kit's KLayout LVS (`make lvs-kit`) | match, 15 device pairs, 13 net pairs | same |
 
 signoff's pex notes that Magic extracts no resistance in the wires to an npn13G2. The wires
@@ -51,23 +51,25 @@ carry capacitance only (pending row extraction:gilbert_core:wire_r).
 
 ## Conversion gain
 
-Conditions: bench-side 2.0 mA tail; LO 0.316 V peak differential at 2.400 GHz on 2.4 V; RF
-1 mV peak EMF at 2.401 GHz through 50 ohm in total on 1.7 V; IF 1 MHz over one whole IF
-period after 20 ns; 20 ps maximum step (benches/core_gain.sp).
+Conditions: bench-side 2.0 mA tail; LO 0.316 V peak differential at 2.400 GHz on VB_LO
+(2.37 V); RF 1 mV peak EMF at 2.401 GHz through 50 ohm in total on VB_RF (1.69 V); IF 1 MHz
+over one whole IF period after 20 ns; 20 ps maximum step (benches/core_gain.sp).
 
-| corner | extracted, "rc" | extracted, "c" | schematic | hand prediction | project row core_gain (stretch) |
-|---|---|---|---|---|---|
-| tt | 6.967 dB | 7.163 dB | 7.145 dB | 7.275 dB | >= 6 dB |
-| ss_hot | 6.759 dB | 6.937 dB | | 7.135 dB | >= 6 dB |
-| ff_cold | 7.191 dB | 7.411 dB | | 7.442 dB | >= 6 dB |
+| corner | extracted, "rc" | schematic | hand prediction | first cut, "rc" | first cut, "c" | project row core_gain (stretch) |
+|---|---|---|---|---|---|---|
+| tt | 7.752 dB | 7.962 dB | 8.091 dB | 6.967 dB | 7.163 dB | >= 6 dB |
+| ss_hot | 7.544 dB | | 7.951 dB | 6.759 dB | 6.937 dB | >= 6 dB |
+| ff_cold | 7.975 dB | | 8.262 dB | 7.191 dB | 7.411 dB | >= 6 dB |
 
-- "rc": `signoff run signoff/rx_mixer.toml`, clean-clone CI run of 2026-12-21 for this landing
+- "rc": `signoff run signoff/rx_mixer.toml` on the sizer's record, run of 2026-12-21
   (build/signoff/rx_mixer/spec/values.csv).
-- "c": the same command in the clean-clone CI run of the first landing, 2026-12-21.
-- Schematic: `signoff sim signoff/rx_mixer.toml core_gain --corner tt --schematic`.
+- Schematic: `signoff sim signoff/rx_mixer.toml core_gain --corner tt --schematic`, same day.
 - Hand prediction: `lean-bias predict gilbert_core` from the device tables (the analysis note,
-  section "gilbert_core at its own operating point"). `make predict` holds it within 1 dB of
-  the "rc" figures at each corner.
+  section "gilbert_core at its own operating point"). `make predict` and `make explain` hold it
+  within 1 dB of the "rc" figures at each corner.
+- First cut (RE 208 ohm, RL 900 ohm, VB_LO 2.4 V, VB_RF 1.7 V): the clean-clone CI runs of the
+  first landing ("c") and of the tables landing ("rc"). The sizer's shorter RE adds 0.79 dB at
+  tt.
 
 ## Wire resistance at the npn13G2 terminals (stand-in, pending row extraction:gilbert_core:wire_r)
 
@@ -92,12 +94,12 @@ TAIL path against a hand calculation of 7.235 ohm.
 | TAIL | RE1 bottom | RE2 bottom | 7.24 |
 | VDD | RL1 top | RL2 top | 7.12 |
 
-- The emitter path IEP is 9.65 ohm against RE 208 ohm (4.6 %).
+- The emitter path IEP is 9.65 ohm against RE 187 ohm (5.2 %).
 - IEP and IEN differ by 1.5 ohm because each emitter leaves its device on the device's right
   side.
 - `.venv/bin/python studies/wire_r/run.py` puts half of each net's worst path in series with
-  every terminal of that net, on the schematic at tt. The gain moves from 7.145 dB to 6.860 dB
-  (-0.28 dB).
+  every terminal of that net, on the schematic at tt. On the first cut the gain moved from
+  7.145 dB to 6.860 dB (-0.28 dB); the sizer takes this 0.28 dB off its block gain.
 - The "rc" extraction moves core_gain by -0.196 dB (tt), -0.178 dB (ss_hot) and -0.220 dB
   (ff_cold) against "c". It carries the wires without an npn13G2 terminal (loads, degeneration,
   caps, pins); the stand-in carries every terminal, npn13G2 included, as a single worst path,

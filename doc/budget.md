@@ -16,6 +16,7 @@ gilbert_core at tt, on the deck and netlist that signoff wrote for core_gain:
 | clean-clone CI run of 2026-12-21 (with the wire-R study), `make budget`, "c" | 10 008 | 3.55 | 0.355 |
 | same command, three runs in the work tree, with another ngspice run on the machine, "c" | 10 008 | 4.49, 4.36, 3.80 | 0.449, 0.436, 0.380 |
 | clean-clone CI run of 2026-12-21 (tables and hand analysis), `make budget`, "rc" | 10 008 | 4.69 | 0.469 |
+| clean-clone CI run of 2026-12-21 (size mixer), `make budget`, "rc", sized core | 10 008 | 3.36 | 0.336 |
 
 The plan's figure for an extracted netlist is 0.77 to 2.57 ms a point (design review R1); this
 core, with no MOS and its 203 wire resistors, is below it.
@@ -46,6 +47,9 @@ for a step of a MOS DC sweep.
 | pytest: tests/test_tables.py, second simulations | one transistor a deck | 5 .op runs | | under 1 |
 | pytest: studies/review4/run.sh (4 decks) | gilbert_core schematic | case 2 transient 51 008, .op/.ac, two 1 ns runs of 12 us | | about 50 (wall) |
 | pytest: studies/wire_r/run.py | gilbert_core schematic, plain and with wire R | 2 x 51 008 | | about 24 (wall, 2 runs in parallel) |
+| make build: `size mixer --check` | none (table lookups, 108 stack points a pass) | | | about 12 (one core) |
+| make explain and pytest: tests/test_explain.py, tests/test_stack.py | gilbert_core schematic, .op | 3 + 2 .op runs | | under 2 |
+| pytest: tests/test_size_mixer.py | none (three sizer runs) | | | about 45 |
 
 ngspice in one signoff run: 72 core-seconds of the 80 core-minutes the plan allows.
 
@@ -56,5 +60,6 @@ ngspice in one signoff run: 72 core-seconds of the 80 core-minutes the plan allo
 | gilbert_core (clean clone, `bash .ci/run`, 2026-12-21, before the wire-R study) | 8 | 141 s | 111 passed in 74 s | SIGNOFF OPEN, spec 22 s, drc 10 s |
 | gilbert_core (clean clone, `bash .ci/run`, 2026-12-21, with the wire-R study) | 8 | 148 s | 115 passed in 85 s | SIGNOFF OPEN |
 | tables and hand analysis, "rc" (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 175 s | 215 passed, 3 xfailed (listed misses) in 89 s | SIGNOFF OPEN, spec 26 s, drc 8 s |
+| size mixer and explain (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 229 s | 290 passed, 3 xfailed (listed misses) in 127 s | SIGNOFF OPEN, spec 22 s, drc 6 s |
 
 The plan's bound: 30 min on 8 cores, 60 min on 2 cores.

@@ -8,9 +8,10 @@
 #   make signoff   signoff run signoff/rx_mixer.toml (only SIGNOFF PASS is signed off)
 #   make predict   the hand analysis of gilbert_core against signoff's core_gain, within 1 dB
 #   make explain   each prediction of gilbert_core beside signoff's gain and a schematic .op
+#   make balance   P/N wiring balance and cap return of every cell on signoff's rc extraction
 #   make budget    ms a time point of a 10 k-point transient of the extracted gilbert_core at tt
-#   make check     build, lvs-kit, test, signoff, predict, explain and budget; fails when any
-#                  fails
+#   make check     build, lvs-kit, test, signoff, balance, predict, explain and budget; fails
+#                  when any fails
 #   make demo      size rx_mixer from specs/rx_mixer_2g4.yaml, build gilbert_core and print its
 #                  gain at tt after extraction
 
@@ -36,7 +37,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 
 .PHONY: install build schematics netlists layouts tables sizes lvs-kit test signoff predict \
-    explain budget check demo clean
+    explain balance budget check demo clean
 
 install: $(VENV)/.installed
 
@@ -99,6 +100,10 @@ signoff: build
 predict: install
 	$(VENV)/bin/lean-bias predict gilbert_core --against build/signoff/rx_mixer/spec/values.csv
 
+# Needs the extracted netlists of the last `make signoff`.
+balance: install
+	$(PY) -m lean_bias.checks.balance
+
 # Needs the report of the last `make signoff`, made from the netlist and bench of this build.
 explain: build
 	$(VENV)/bin/lean-bias explain mixer
@@ -107,7 +112,7 @@ explain: build
 budget: install
 	$(PY) -m lean_bias.budget build/signoff/rx_mixer/spec/core_gain/tt --stop 200n --work build/budget
 
-check: build lvs-kit test signoff predict explain budget
+check: build lvs-kit test signoff balance predict explain budget
 
 demo: build
 	$(VENV)/bin/lean-bias size mixer --spec specs/rx_mixer_2g4.yaml --check

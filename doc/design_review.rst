@@ -149,14 +149,18 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - high
      - mirrored track orders or shields; each pair within 3 %, LO coupling into OUT and QE
        at most 0.2 fF
-     - the balance check on the rc-extracted netlist
-     - waits: issue 8
+     - ``make balance`` on the rc-extracted core: every pair within 1.01 %, LO into OUT
+       +0.027 fF and into QE -0.058 fF; the [[fault]] fixed_track_order (ch1 back to the fixed
+       order) is caught; core_balance bench: LO-only offset -128 to +48 uV at tt, common-mode
+       RF into the IF -67.0 to -62.2 dB (set by 0.20 fF of IE capacitance to VSS)
+     - covered for gilbert_core
    * - R18 cap return
      - each 1 pF returns through 10.2 ohm of the 1 um Metal1 guard ring
      - medium
      - a VSS strap of their own on an upper metal
-     - the balance check's path resistance
-     - waits: issue 8
+     - the balance check's path resistance: 0.41 ohm from each bottom plate to the VSS pin,
+       limit 2 ohm (was 10.2 ohm)
+     - covered
    * - R19 output common mode
      - outputs at VB_LO: quad V_BC +0.245 V at ss_hot, LO peak
      - high

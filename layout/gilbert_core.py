@@ -17,6 +17,12 @@ row above, so stubs from the two sides never meet. Metal4 columns at the sides j
 tracks. A closed p+ ring (Activ, pSD, Cont, Metal1) on VSS encloses every device; the two
 cap_cmim sit to its right. Ports and the inner nets QEP, QEN, IEP, IEN are labelled on their
 metal in the top cell.
+
+The P/N routes are mirrored (design review R17). In each channel the two tracks of a pair lie
+side by side between VSS shield tracks, span the same x, and take turns at being the nearer
+one from channel to channel; a stub to the nearer track runs on over its partner's. The Metal4
+columns of a pair sit between VSS columns. The caps' bottom plates join a Metal5 bar that holds
+the VSS pin, and the ring reaches the pin on a strap of its own (R18).
 """
 import os
 import sys
@@ -48,6 +54,9 @@ ROW_RL = [("RDL1", None, None), ("RL1", "VDD", "OUTP"), ("RL2", "VDD", "OUTN"), 
 
 TRACK_W = {"TAIL": 1.5, "VDD": 1.5}   # wider tracks; others SIG_W
 SIG_W = 0.8
+SHIELD_W = 0.5
+PARTNER = {"OUTP": "OUTN", "LOP": "LON", "QEP": "QEN", "IEP": "IEN", "RFP": "RFN"}
+PARTNER.update({n: p for p, n in list(PARTNER.items())})
 TRACK_SPACE = 0.5
 NCUT = 4            # cuts in a row at each stub end and column joint
 STUB_HW = 0.77      # half width of a Metal2 stub or Metal4 column: 4 cuts of 0.19 at 0.41 pitch, 0.06 around
@@ -78,16 +87,22 @@ def load_sizes(path):
 
 
 class Channel:
-    """Horizontal Metal3 tracks: `lo` served from the row below, `hi` from the row above."""
+    """Horizontal Metal3 tracks: `lo` served from the row below, `hi` from the row above.
+    A VSS entry is a shield track, tied to the ring at its left end."""
 
     def __init__(self, name, lo, hi, y0):
         self.name = name
         self.tracks = {}
+        self.shields = []
         y = y0
         for side, nets in (("lo", lo), ("hi", hi)):
             for net in nets:
-                w = TRACK_W.get(net, SIG_W)
-                self.tracks[(side, net)] = (y + w / 2, w)
+                if net == "VSS":
+                    key, w = ("shield", len(self.shields)), SHIELD_W
+                    self.shields.append(key)
+                else:
+                    key, w = (side, net), TRACK_W.get(net, SIG_W)
+                self.tracks[key] = (y + w / 2, w)
                 y += w + TRACK_SPACE
         self.top = y - TRACK_SPACE
         self.y0 = y0
@@ -109,8 +124,21 @@ class Channel:
         self.nodes.setdefault((side, net), set()).add(x)
         return ("K", self.name, side, net, x)
 
-    def draw(self, d):
-        """Each used track as one Metal3 box; its stubs and columns joined in the route graph."""
+    def draw(self, d, x_ring, x_right):
+        """Each used track as one Metal3 box; its stubs and columns joined in the route graph.
+        The two tracks of a P/N pair on one side span the same x. Each shield runs from the
+        ring at x_ring to x_right, past the last Metal4 column."""
+        for key in list(self.xmin):
+            other = (key[0], PARTNER.get(key[1]))
+            if other in self.xmin:
+                low = min(self.xmin[key], self.xmin[other])
+                high = max(self.xmax[key], self.xmax[other])
+                self.xmin[key] = self.xmin[other] = low
+                self.xmax[key] = self.xmax[other] = high
+        for key in self.shields:
+            yc, w = self.tracks[key]
+            d.rect("Metal3", x_ring, yc - w / 2, x_right, yc + w / 2)
+            d.stack("Metal1", "Metal3", x_ring, yc, 2, 1)
         for key, (yc, w) in self.tracks.items():
             if key not in self.xmin:
                 continue
@@ -138,6 +166,14 @@ def stub(d, net, x, y_pin, ch, side, term, pin_layer="Metal1", extra_ohm=0.0):
     box2 = d.cut_array("Via2", x, yt, NCUT, rows, net)
     y_end = box2.top + 0.06 if up else box2.bottom - 0.06
     d.rect("Metal2", x - STUB_HW, y_start, x + STUB_HW, y_end, net=net)
+    # A stub to the nearer track of a pair runs on over its partner's track, so that P and N
+    # stubs have the same length and both cross the pair.
+    partner = (side, PARTNER.get(net))
+    if partner in ch.tracks:
+        yp, wp = ch.tracks[partner]
+        if abs(yp - y_pin) > abs(yt - y_pin):
+            y_far = yp + wp / 2 + 0.06 if up else yp - wp / 2 - 0.06
+            d.rect("Metal2", x - STUB_HW, y_end, x + STUB_HW, y_far)
     ohm += SHEET_OHM["Metal2"] * abs(yt - y_pin) / (2 * STUB_HW) + CUT_OHM["Via2"] / (NCUT * rows)
     d.edge(d.terminal(net, term), ch.node(side, net, x), ohm)
     ch.stub_x.setdefault((side, net), []).append(x)
@@ -169,21 +205,25 @@ def main():
     re_cell = cell_of("RE1")
     y_re = y - re_cell.dbbox().bottom
     y = y_re + re_cell.dbbox().top + GAP
-    ch0 = Channel("ch0", ["IEP", "IEN"], ["IEP", "IEN", "RFP", "RFN"], y)
+    # Each P/N pair sits between shields, and the order of a pair alternates between the
+    # groups that serve it, so that P and N see the same neighbours and stub lengths.
+    ch0 = Channel("ch0", ["VSS", "IEP", "IEN"], ["VSS", "IEP", "IEN", "VSS", "RFP", "RFN", "VSS"], y)
     y = ch0.top + GAP
     in_box = cell_of("Q1A").dbbox()
     y_in = y - in_box.bottom
     y = y_in + in_box.top + GAP
-    ch1 = Channel("ch1", ["QEP", "QEN"], ["QEP", "QEN", "LOP", "LON"], y)
+    ch1 = Channel("ch1", ["VSS", "QEP", "QEN"], ["VSS", "QEP", "QEN", "VSS", "LOP", "LON", "VSS"],
+                  y)
     y = ch1.top + GAP
     qa_box = cell_of("Q3A").dbbox()
     y_qa = y - qa_box.bottom
     y = y_qa + qa_box.top + GAP
-    ch2 = Channel("ch2", ["OUTP", "OUTN"], ["LOP", "LON", "QEP", "QEN"], y)
+    ch2 = Channel("ch2", ["VSS", "OUTP", "OUTN"],
+                  ["VSS", "QEN", "QEP", "VSS", "LON", "LOP", "VSS"], y)
     y = ch2.top + GAP
     y_qb = y - qa_box.bottom
     y = y_qb + qa_box.top + GAP
-    ch3 = Channel("ch3", ["OUTP", "OUTN"], ["OUTP", "OUTN"], y)
+    ch3 = Channel("ch3", ["VSS", "OUTN", "OUTP"], ["VSS", "OUTP", "OUTN", "VSS"], y)
     y = ch3.top + GAP
     rl_cell = cell_of("RL1")
     y_rl = y - rl_cell.dbbox().bottom
@@ -254,8 +294,10 @@ def main():
     res_row(ROW_RL, y_rl, ch4, ch3)
 
     # Metal4 columns joining each net's tracks; pins on the left edge.
-    left_cols = ["LON", "LOP"]
-    right_cols = ["IEP", "IEN", "QEP", "QEN", "OUTN", "OUTP"]
+    # Columns of a pair sit between VSS columns (SHIELD_*), which tie to the shield tracks.
+    left_cols = ["SHIELD_L1", "LON", "LOP", "SHIELD_L2"]
+    right_cols = ["IEP", "IEN", "SHIELD_R1", "QEP", "QEN", "SHIELD_R2", "OUTP", "OUTN",
+                  "SHIELD_R3"]
     colx = {}
     for i, net in enumerate(reversed(left_cols)):
         colx[net] = -1.5 - i * COL_PITCH
@@ -307,36 +349,59 @@ def main():
 
     col_span = {}
     for net, x in colx.items():
+        if net.startswith("SHIELD"):
+            continue
         keys = used(net)
         link(net, keys, x)
         ys = [ch.y(side, net) for ch, side in keys]
         col_span[net] = (x, min(ys), max(ys))
+    shield_spans = {"SHIELD_L1": ("LON", "LOP"), "SHIELD_L2": ("LON", "LOP"),
+                    "SHIELD_R1": ("QEP", "QEN"), "SHIELD_R2": ("QEP", "QEN", "OUTP", "OUTN"),
+                    "SHIELD_R3": ("OUTP", "OUTN")}
+    shield_cols = []
+    for name, nets in shield_spans.items():
+        x = colx[name]
+        ylo = min(col_span[n][1] for n in nets) - 0.4
+        yhi = max(col_span[n][2] for n in nets) + 0.4
+        box = (x - STUB_HW, ylo, x + STUB_HW, yhi)
+        m4.append(box + ("VSS",))
+        d.rect("Metal4", *box)
+        shield_cols.append((x, ylo, yhi))
+    for ch in channels:
+        for key in ch.shields:
+            yc = ch.tracks[key][0]
+            for x, ylo, yhi in shield_cols:
+                if ylo < yc < yhi:
+                    d.cut_array("Via3", x, yc, NCUT, 1)
+    x_shield_right = max(colx.values()) + STUB_HW + 0.2
     colx = col_span
 
     # Jumpers and risers at the stubs' x, in order of how much their resistance matters:
     # the loads' path, the degeneration's, the LO's, then the quad emitters'. A differential
     # pair gets its links in mirror pairs about the array's centre line, or none, so that the
     # P and N sides keep equal paths.
-    pairs = [("OUTP", "OUTN", [(ch2, "lo"), (ch3, "lo"), (ch3, "hi")]),
-             ("IEP", "IEN", [(ch0, "lo"), (ch0, "hi")]),
-             ("LOP", "LON", [(ch1, "hi"), (ch2, "hi")]),
-             ("QEP", None, [(ch1, "lo"), (ch1, "hi"), (ch2, "hi")]),
-             ("QEN", None, [(ch1, "lo"), (ch1, "hi"), (ch2, "hi")])]
+    # The quad emitters' stubs do not mirror about the centre line, so QEP and QEN take their
+    # links at their own stubs, the k-th of one with the k-th of the other, or neither.
+    pairs = [("OUTP", "OUTN", [(ch2, "lo"), (ch3, "lo"), (ch3, "hi")], True),
+             ("IEP", "IEN", [(ch0, "lo"), (ch0, "hi")], True),
+             ("LOP", "LON", [(ch1, "hi"), (ch2, "hi")], True),
+             ("QEP", "QEN", [(ch1, "lo"), (ch1, "hi"), (ch2, "hi")], False)]
     links = {}
-    for pnet, nnet, keys in pairs:
-        links[pnet] = 0
-        nets = [pnet] + ([nnet] if nnet else [])
-        xs = sorted({x for n in nets for ch, side in keys for x in ch.stub_x.get((side, n), [])})
-        for x in xs:
-            if nnet is None:
-                links[pnet] += link(pnet, keys, x)
-                continue
-            links.setdefault(nnet, 0)
-            xm = 2 * xc - x
-            bp, bn = link_box(pnet, keys, x), link_box(nnet, keys, xm)
-            if free(bp) and free(bn, [bp]) and abs(x - xm) >= 2 * STUB_HW + 0.3:
-                links[pnet] += link(pnet, keys, x)
-                links[nnet] += link(nnet, keys, xm)
+    for pnet, nnet, keys, mirrored in pairs:
+        links[pnet] = links[nnet] = 0
+
+        def stubs(n):
+            return sorted({x for ch, side in keys for x in ch.stub_x.get((side, n), [])})
+        if mirrored:
+            places = [(x, 2 * xc - x) for x in stubs(pnet) + stubs(nnet)]
+            places = sorted({p for p in places if abs(p[0] - p[1]) >= 2 * STUB_HW + 0.3})
+        else:
+            places = list(zip(stubs(pnet), stubs(nnet)))
+        for xp, xn in places:
+            bp, bn = link_box(pnet, keys, xp), link_box(nnet, keys, xn)
+            if free(bp) and free(bn, [bp]):
+                links[pnet] += link(pnet, keys, xp)
+                links[nnet] += link(nnet, keys, xn)
 
     # Left pins: tracks run to the left edge.
     pin_tracks = [(ch1, "hi", "LOP"), (ch1, "hi", "LON"), (ch0, "hi", "RFP"), (ch0, "hi", "RFN"),
@@ -344,11 +409,11 @@ def main():
     for ch, side, net in pin_tracks:
         ch.reach(side, net, x_left_pin)
 
+    rx1, ry1 = content_l - RING_CLEAR - RING_W, -RING_CLEAR - RING_W
     for ch in channels:
-        ch.draw(d)
+        ch.draw(d, rx1 + RING_W / 2, x_shield_right)
 
     # Ring around the content.
-    rx1, ry1 = content_l - RING_CLEAR - RING_W, -RING_CLEAR - RING_W
     rx2, ry2 = content_r + RING_CLEAR + RING_W, y_top + RING_CLEAR + RING_W
     ring = (rx1, ry1, rx2, ry2)
 
@@ -394,43 +459,47 @@ def main():
             else:
                 d.rect("Metal1", ox + pin.left, y0 + pin.bottom, rx2 - 0.5, y0 + pin.top)
 
-    # Load caps right of the ring: C1 (OUTP) above, C2 (OUTN) below, mirrored.
+    # Load caps right of the ring: C1 (OUTP) above, C2 (OUTN) below, mirrored about the middle
+    # of the OUT columns, so that each column meets its cap without running on past its tracks.
     cap = cell_of("C1")
     cb = cap.dbbox()
     cap_x = rx2 + 3.0 - cb.left
-    h = y_top - 0.0
     cap_gap = 4.0
-    y_c2 = snap((h - cap_gap) / 2 - cb.height() - cb.bottom)
+    y_mid = (colx["OUTP"][1] + colx["OUTP"][2]) / 2
+    y_c2 = snap(y_mid - cap_gap / 2 - cb.height() - cb.bottom)
     y_c1 = snap(y_c2 + cb.height() + cap_gap)
-    if y_c2 + cb.bottom < ry1:
-        y_c2 = ry1 - cb.bottom
-        y_c1 = y_c2 + cb.height() + cap_gap
     for name, ycap in (("C1", y_c1), ("C2", y_c2)):
         d.place(cap, cap_x, ycap)
         placed[name] = (cap_x, ycap, cap)
 
-    # OUTP: Metal4 column up to C1's lower quarter, Metal4 strap right, stack to TopMetal1,
-    # TopMetal1 strap into the top plate. OUTN mirrored to C2's upper quarter.
+    # OUTP and OUTN: from the column up to Metal5, a Metal5 strap right across the outer
+    # columns and the ring, a stack to TopMetal1 and a TopMetal1 strap into the top plate.
     tm_in = 0.3 + 0.82          # into the top plate past its edge
     for net, name, frac in (("OUTP", "C1", 0.25), ("OUTN", "C2", 0.75)):
         cx_, cy_, c = placed[name]
         x, ylo, yhi = colx[net]
-        yconn = cy_ + cb.bottom + frac * cb.height()
+        yconn = snap(cy_ + cb.bottom + frac * cb.height())
         ya, yb = min(ylo, yconn), max(yhi, yconn)
         d.rect("Metal4", x - STUB_HW, ya - 0.25, x + STUB_HW, yb + 0.25, net=net)
+        d.stack("Metal4", "Metal5", x, yconn, 2, 2, net)
         xs = cx_ + cb.left - 2.0            # stack left of the bottom plate
-        d.rect("Metal4", x, yconn - 0.5, xs + 0.5, yconn + 0.5, net=net)
-        d.stack("Metal4", "TopMetal1", xs, yconn, 2, 2, net)
+        d.rect("Metal5", x - 0.5, yconn - 0.5, xs + 0.5, yconn + 0.5, net=net)
+        d.stack("Metal5", "TopMetal1", xs, yconn, 2, 2, net)
         d.rect("TopMetal1", xs - 0.82, yconn - 0.82, cx_ + tm_in + 2.0, yconn + 0.82, net=net)
 
-    # Bottom plates (Metal5) to the ring: a Metal5 strap over the ring's right side and a
-    # stack down to its Metal1.
-    for name, frac in (("C1", 0.75), ("C2", 0.25)):
+    # Cap return (design review R18): both bottom plates join a Metal5 bar right of the caps,
+    # which carries the VSS pin. The ring reaches the pin on a Metal5 strap of its own, between
+    # the caps, so the caps' current does not flow in the ring.
+    cap_r = cap_x + cb.right
+    bar = (cap_r + 1.0, y_c2 + cb.bottom, cap_r + 4.0, y_c1 + cb.top)
+    d.rect("Metal5", *bar)
+    for name in ("C1", "C2"):
         cx_, cy_, c = placed[name]
-        yv = cy_ + cb.bottom + frac * cb.height()
-        xv = rx2 - RING_W / 2
-        d.rect("Metal5", xv - 0.5, yv - 0.5, cx_ + cb.left + 1.0, yv + 0.5)
-        d.stack("Metal1", "Metal5", xv, yv, 2, 2)
+        d.rect("Metal5", cap_r - 1.0, cy_ + cb.bottom + 1.0, bar[0] + 0.5, cy_ + cb.top - 1.0)
+    y_pin = snap(y_mid)
+    xv = rx2 - RING_W / 2
+    d.stack("Metal1", "Metal5", xv, y_pin, 2, 2)
+    d.rect("Metal5", xv - 0.5, y_pin - 1.0, bar[0] + 0.5, y_pin + 1.0)
 
     # Labels: ports on their metal, inner nets on their tracks.
     for ch, side, net in pin_tracks:
@@ -438,7 +507,7 @@ def main():
     for net in ("OUTP", "OUTN"):
         x, ylo, yhi = colx[net]
         d.label("Metal4", net, x, (ylo + yhi) / 2)
-    d.label("Metal1", "VSS", rx1 + RING_W / 2, (ry1 + ry2) / 2)
+    d.label("Metal5", "VSS", (bar[0] + bar[2]) / 2, y_pin)
     for ch, net in ((ch1, "QEP"), (ch1, "QEN"), (ch0, "IEP"), (ch0, "IEN")):
         key = ("lo", net)
         d.label("Metal3", net, (ch.xmin[key] + ch.xmax[key]) / 2, ch.y("lo", net))

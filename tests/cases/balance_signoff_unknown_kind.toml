@@ -1,0 +1,2 @@
+[library]
+cells = ["unknown_kind"]

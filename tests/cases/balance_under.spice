@@ -1,0 +1,13 @@
+* under, every figure just inside its limit
+.subckt under VSS AP AN BP BN LOP LON TOP
+X0 TOP VSS__label3xt0 cap_cmim l=25.77u w=25.77u
+
+* imbalance 2.99 %
+Cw0 AP__label1xn2 VSS 101.495f
+Cw1 AN VSS__label3xn4 98.505e-15
+
+* LOP into BP 0.199 fF
+Cw2 LOP BP 0.199f
+
+Rw0 VSS__label3xt0 VSS 1.99
+.ends

@@ -12,7 +12,7 @@ is the project's architecture document; what is not built yet stands in `signoff
                   # device tables, prints the hand analysis of the core at three corners and
                   # its conversion gain at tt after extraction
     make check    # the CI command: build, the kit's KLayout LVS, pytest, signoff run, the
-                  # hand gain against signoff's within 1 dB, explain
+                  # P/N balance check, the hand gain against signoff's within 1 dB, explain
 
 `make demo` is the main job on the embedded default spec (specs/rx_mixer_2g4.yaml). `make check`
 passes the tests. CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
@@ -41,6 +41,7 @@ fails on any property error: `make lvs-kit` runs it on every cell (design review
     lean-bias predict gilbert_core [--against VALUES_CSV]   # hand analysis at the locked corners
     lean-bias explain mixer                                 # each prediction beside simulation
     lean-bias schematic gilbert_core --check                # schematic against the sizing record
+    python -m lean_bias.checks.balance                      # P/N wiring balance on signoff's extraction
 
 The tables are ngspice sweeps at the temperature and grades of each locked corner, written to
 build/tables (DEVICE_PROCESS.npz, and a PNG a device). The hand analysis (lean_bias/analysis)
@@ -70,7 +71,7 @@ build/explain/gain.png.
 
 | cell | drawn | DRC (kit deck) | signoff lvs, pex | kit LVS | bench |
 |---|---|---|---|---|---|
-| gilbert_core | yes | clean | pass ("rc") | match | core_gain (project stretch row) |
+| gilbert_core | yes | clean | pass ("rc"); P/N balance within 1.01 % | match | core_gain, core_balance (project stretch rows) |
 | bias_gen, dac, cmfb, rx_mixer | no | | | | |
 
 Conversion gain of gilbert_core alone (bench-side 2 mA tail, LO 0.316 V peak at 2.400 GHz,
@@ -80,9 +81,9 @@ RF 1 mV peak at 2.401 GHz, IF 1 MHz), after extraction with parasitics = "rc", f
 
 | corner | gain_db | hand prediction | limit of the project row core_gain (stretch) |
 |---|---|---|---|
-| tt | 7.752 dB | 8.091 dB | >= 6 dB |
-| ss_hot | 7.544 dB | 7.951 dB | >= 6 dB |
-| ff_cold | 7.975 dB | 8.262 dB | >= 6 dB |
+| tt | 7.757 dB | 8.091 dB | >= 6 dB |
+| ss_hot | 7.548 dB | 7.951 dB | >= 6 dB |
+| ff_cold | 7.985 dB | 8.262 dB | >= 6 dB |
 
 The sizing note has the sizer's method, the stack's margins and the leg figures. The cell
 report (gilbert_core) has its sizes, checks and the wire-resistance stand-in. The analysis note

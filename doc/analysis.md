@@ -113,17 +113,17 @@ extraction (parasitics = "rc") at each corner, tolerance 1 dB, and fails CI on a
 
 | corner | RL | RE | V_CE input | V_CE quad | gm input | Gm | eta | predicted | signoff core_gain | difference | SI at -10 dBc |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 902.1 ohm | 187.0 ohm | 0.680 V | 0.849 V | 27.66 mS | 4.477 mS | 0.989 | 8.091 dB | 7.752 dB | +0.340 dB | 14.1 % |
-| ss_hot | 997.6 ohm | 205.0 ohm | 0.680 V | 0.716 V | 22.98 mS | 4.012 mS | 0.984 | 7.951 dB | 7.544 dB | +0.407 dB | 12.6 % |
-| ff_cold | 810.1 ohm | 169.7 ohm | 0.681 V | 0.990 V | 35.63 mS | 5.056 mS | 0.993 | 8.262 dB | 7.975 dB | +0.286 dB | 16.0 % |
+| tt | 902.1 ohm | 187.0 ohm | 0.680 V | 0.849 V | 27.66 mS | 4.477 mS | 0.989 | 8.091 dB | 7.757 dB | +0.334 dB | 14.1 % |
+| ss_hot | 997.6 ohm | 205.0 ohm | 0.680 V | 0.716 V | 22.98 mS | 4.012 mS | 0.984 | 7.951 dB | 7.548 dB | +0.403 dB | 12.6 % |
+| ff_cold | 810.1 ohm | 169.7 ohm | 0.681 V | 0.990 V | 35.63 mS | 5.056 mS | 0.993 | 8.262 dB | 7.985 dB | +0.277 dB | 16.0 % |
 
 Runs: `make predict` and `signoff run signoff/rx_mixer.toml` on the sizer's record, the
 clean-clone CI run of 2026-12-21 (build/signoff/rx_mixer/spec/values.csv).
 
-- The prediction is high by 0.29 to 0.41 dB at every corner, within the 1 dB tolerance. The
+- The prediction is high by 0.28 to 0.40 dB at every corner, within the 1 dB tolerance. The
   schematic gives 7.962 dB at tt (the cell report), so 0.13 dB of the difference lies in what
   the equation leaves out of the schematic, such as the quad's finite switching time and the
-  RF current lost in the capacitance of the QE nodes at 2.4 GHz, and 0.21 dB in the wiring that
+  RF current lost in the capacitance of the QE nodes at 2.4 GHz, and 0.20 dB in the wiring that
   extraction adds.
 - SI against a second simulation (`tests/test_predict.py`, the schematic at tt with the LO
   coupled into RF in phase, SI from the pins): at -30 dBc the schematic gives 1.369 % against

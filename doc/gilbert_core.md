@@ -30,19 +30,34 @@ mixer` (the sizing note).
   around every device. It is drawn without the kit's Substrate marker, so the kit's LVS
   extracts no ptap1. The schematic therefore holds no ptap1, and every npn13G2 substrate pin is
   on VSS.
-- Caps: outside the ring, on its right. The top plates (TopMetal1) go to OUTP and OUTN through
-  Metal4 and a stack. The bottom plates (Metal5) go to the ring through a stack.
+- Channels: in every channel the two tracks of a P/N pair lie side by side between 0.5 um VSS
+  shield tracks and span the same x. Which of the two is nearer to the row it serves alternates
+  from one channel to the next (LO, OUT) or between the lower and upper groups (QE, IE), and a
+  stub to the nearer track runs on over its partner's, so both stubs have the same length. The
+  shields run from the ring's left side, where a stack ties them to it, to past the last
+  Metal4 column.
+- Metal4 columns: each pair's two columns sit between VSS columns (left: VSS, LON, LOP, VSS;
+  right: IEP, IEN, VSS, QEP, QEN, VSS, OUTP, OUTN, VSS), which tie to every shield they cross.
+  The quad emitters' jumpers come in equal numbers for QEP and QEN.
+- Caps: outside the ring, on its right, mirrored about the middle of the OUT columns so that
+  neither column runs past its tracks. The top plates (TopMetal1) reach OUTP and OUTN through a
+  Metal5 strap and a stack.
+- Cap return and the VSS pin: both bottom plates (Metal5) join a 3 um Metal5 bar right of the
+  caps, which holds the VSS pin. The ring reaches the pin on a Metal5 strap of its own between
+  the caps, so the caps' current does not flow in the ring, which stays the substrate tie.
 - Labels: every port is labelled on its metal in the top cell, and so are the inner nets QEP,
   QEN, IEP and IEN.
-- Area: 7521 um2 (signoff figure gilbert_core.area_um2).
-- Wiring capacitance: 200.7 fF (gilbert_core.wiring_fF).
+- Area: 10446 um2 (signoff figure gilbert_core.area_um2; 7521 um2 before the shields).
+- Wiring capacitance: 314.3 fF (gilbert_core.wiring_fF; 200.7 fF before the shields).
 
 ## Checks
 
 | check | result | run |
 |---|---|---|
 | DRC, the kit's deck (signoff drc) | clean | clean-clone CI run of 2026-12-21 |
-| signoff lvs, pex (parasitics = "rc") | pass: 200.7 fF and 203 wire resistors | same |
+| signoff lvs, pex (parasitics = "rc") | pass: 314.3 fF and 166 wire resistors | same |
+| the balance check (`make balance`) | pass, 9 figures (below) | same |
+| planted fault fixed_track_order (signoff faults) | caught: the balance check fails | same |
 | the kit's KLayout LVS (`make lvs-kit`) | match, 15 device pairs, 13 net pairs | same |
 
 signoff's pex notes that Magic extracts no resistance in the wires to an npn13G2. The wires
@@ -55,14 +70,17 @@ Conditions: bench-side 2.0 mA tail; LO 0.316 V peak differential at 2.400 GHz on
 (2.37 V); RF 1 mV peak EMF at 2.401 GHz through 50 ohm in total on VB_RF (1.69 V); IF 1 MHz
 over one whole IF period after 20 ns; 20 ps maximum step (benches/core_gain.sp).
 
-| corner | extracted, "rc" | schematic | hand prediction | first cut, "rc" | first cut, "c" | project row core_gain (stretch) |
-|---|---|---|---|---|---|---|
-| tt | 7.752 dB | 7.962 dB | 8.091 dB | 6.967 dB | 7.163 dB | >= 6 dB |
-| ss_hot | 7.544 dB | | 7.951 dB | 6.759 dB | 6.937 dB | >= 6 dB |
-| ff_cold | 7.975 dB | | 8.262 dB | 7.191 dB | 7.411 dB | >= 6 dB |
+| corner | extracted, "rc" | before the balance repair, "rc" | schematic | hand prediction | first cut, "rc" | first cut, "c" | project row core_gain (stretch) |
+|---|---|---|---|---|---|---|---|
+| tt | 7.757 dB | 7.752 dB | 7.962 dB | 8.091 dB | 6.967 dB | 7.163 dB | >= 6 dB |
+| ss_hot | 7.548 dB | 7.544 dB | | 7.951 dB | 6.759 dB | 6.937 dB | >= 6 dB |
+| ff_cold | 7.985 dB | 7.975 dB | | 8.262 dB | 7.191 dB | 7.411 dB | >= 6 dB |
 
-- "rc": `signoff run signoff/rx_mixer.toml` on the sizer's record, run of 2026-12-21
-  (build/signoff/rx_mixer/spec/values.csv).
+- "rc": `signoff run signoff/rx_mixer.toml` on the sizer's record with the mirrored routes,
+  clean-clone CI run of 2026-12-21 (build/signoff/rx_mixer/spec/values.csv). The balance
+  repair moves the gain by +0.005, +0.004 and +0.010 dB (tt, ss_hot, ff_cold).
+- Before the balance repair: the same command on the sized core with the first routing, the
+  clean-clone CI run of the sizer's landing.
 - Schematic: `signoff sim signoff/rx_mixer.toml core_gain --corner tt --schematic`, same day.
 - Hand prediction: `lean-bias predict gilbert_core` from the device tables (the analysis note,
   section "gilbert_core at its own operating point"). `make predict` and `make explain` hold it
@@ -70,6 +88,63 @@ over one whole IF period after 20 ns; 20 ps maximum step (benches/core_gain.sp).
 - First cut (RE 208 ohm, RL 900 ohm, VB_LO 2.4 V, VB_RF 1.7 V): the clean-clone CI runs of the
   first landing ("c") and of the tables landing ("rc"). The sizer's shorter RE adds 0.79 dB at
   tt.
+
+## P/N balance (design review R17, R18)
+
+The balance check (`make balance`, lean_bias/checks/balance.py) reads signoff's rc-extracted
+netlist. For each pair it sums the wiring capacitance of each net, to ground and to every other
+net, and takes the imbalance (P - N) / ((P + N) / 2). It also takes the differential coupling of
+the LO pair into OUT and into QE, C(LOP, XP) + C(LON, XN) - C(LOP, XN) - C(LON, XP), and the
+resistance from each cap's bottom plate to the VSS pin. Limits: 3 % a pair, 0.2 fF a coupling,
+2 ohm a cap return. Its figures before and after the mirrored routes:
+
+| figure | before: P / N | before | after: P / N | after |
+|---|---|---|---|---|
+| OUTP / OUTN | 43.40 / 45.32 fF | -4.33 % | 62.35 / 62.98 fF | -1.01 % |
+| LOP / LON | 23.15 / 22.23 fF | +4.04 % | 33.44 / 33.13 fF | +0.93 % |
+| QEP / QEN | 44.38 / 38.89 fF | +13.18 % | 55.51 / 55.61 fF | -0.17 % |
+| IEP / IEN | 21.68 / 24.24 fF | -11.17 % | 29.72 / 29.98 fF | -0.86 % |
+| RFP / RFN | 10.69 / 7.81 fF | +31.14 % | 13.45 / 13.43 fF | +0.17 % |
+| LO into OUT | | -0.838 fF | | +0.027 fF |
+| LO into QE | | -1.328 fF | | -0.058 fF |
+| cap return C1, C2 | | 10.19, 10.18 ohm | | 0.41, 0.41 ohm |
+
+- Before: `python -m lean_bias.checks.balance` on the extraction of the sized core with the
+  first routing (`signoff run`, 2026-12-21, before the repair). After: `make balance` in the
+  clean-clone CI run of 2026-12-21 for this landing.
+- A hand sum of the five capacitors on RFN in the same extraction, 4.830 fF (to RFP) + 6.279
+  (VSS) + 1.982 (IEN) + 0.273 (IEP) + 0.068 (QEN), gives 13.43 fF, as the check does.
+- The planted fault fixed_track_order (tests/faults/fixed_track_order.patch, a [[fault]] of
+  signoff/rx_mixer.toml) puts channel ch1 back to the first core's track order. signoff
+  re-extracts the copy and the balance check fails it: LO into QE -1.681 fF, LOP / LON +4.15 %,
+  QEP / QEN -3.18 %.
+
+A second deck on the extracted core, core_balance (benches/core_balance.sp, two project stretch
+rows), runs the LO alone with a common-mode RF tone of 1 mV peak at 2.401 GHz. The mean of the
+differential output is the LO-only offset, and its 1 MHz part is the common-mode RF in the IF:
+
+| corner | offset, before | offset, after | CM RF to IF, before | CM RF to IF, after |
+|---|---|---|---|---|
+| tt | -128.3 uV | +48.1 uV | -67.0 dB | -62.2 dB |
+| ss_hot | -152.4 uV | +46.6 uV | -63.1 dB | -61.0 dB |
+| ff_cold | -109.4 uV | +49.2 uV | -68.3 dB | -63.2 dB |
+
+- Before: `signoff sim signoff/rx_mixer.toml core_balance` on the sized core with the first
+  routing. After: `signoff run signoff/rx_mixer.toml`, clean-clone CI run of 2026-12-21. The
+  schematic gives 0.000 uV and -225 dB (`signoff sim ... core_balance --corner tt
+  --schematic`).
+- The offset falls to a third, and is now set by the wire resistance of the load and supply
+  paths. With those resistors shorted it is -4.8 uV at tt (`.venv/bin/python
+  studies/balance/run.py`, which edits signoff's extracted deck at tt).
+- The common-mode RF into the IF rose by 4.8 dB at tt. The same study puts it on the
+  capacitance of the IE nets: without any wiring capacitance it is -109 dB, and without the
+  capacitors of IEP and IEN -69.9 dB. IEP has 0.20 fF (1.4 %) more to VSS than IEN. Before the
+  repair a resistance mismatch in the degeneration paths happened to cancel part of it.
+  With 7.76 dB of gain, -62.2 dB is a CMRR of about 70 dB, against the 34 dB of the locked
+  stretch row cmrr.
+- One attempt to even out the IE nets, emitter lines turned toward the row centre in the right
+  half of each row, made QE +2.58 % and IE +2.48 %, with IEP 0.52 fF over IEN to VSS. It was
+  taken back.
 
 ## Wire resistance at the npn13G2 terminals (stand-in, pending row extraction:gilbert_core:wire_r)
 
@@ -82,19 +157,19 @@ TAIL path against a hand calculation of 7.235 ohm.
 
 | net | from | to | ohm |
 |---|---|---|---|
-| LON | Q4A.B | Q5B.B | 17.74 |
-| LOP | Q6A.B | Q3B.B | 17.45 |
-| QEP | Q1A.C | Q3B.E | 13.60 |
-| OUTP, OUTN | Q3A.C, Q4A.C | RL1, RL2 bottom | 13.59 |
-| QEN | Q2A.C | Q6B.E | 12.66 |
-| RFP | Q1A.B | Q1B.B | 10.08 |
-| IEP | Q1B.E | RE1 top | 9.65 |
-| IEN | Q2B.E | RE2 top | 8.16 |
-| RFN | Q2A.B | Q2B.B | 8.06 |
+| LON | Q4A.B | Q5B.B | 18.52 |
+| LOP | Q6A.B | Q3B.B | 18.23 |
+| QEP | Q1A.C | Q4B.E | 16.45 |
+| OUTP, OUTN | Q3A.C, Q4A.C | RL1, RL2 bottom | 13.99 |
+| QEN | Q2A.C | Q6B.E | 13.11 |
+| RFP | Q1A.B | Q1B.B | 10.20 |
+| IEP | Q1B.E | RE1 top | 9.88 |
+| IEN | Q2B.E | RE2 top | 8.39 |
+| RFN | Q2A.B | Q2B.B | 8.17 |
 | TAIL | RE1 bottom | RE2 bottom | 7.24 |
 | VDD | RL1 top | RL2 top | 7.12 |
 
-- The emitter path IEP is 9.65 ohm against RE 187 ohm (5.2 %).
+- The emitter path IEP is 9.88 ohm against RE 187 ohm (5.3 %).
 - IEP and IEN differ by 1.5 ohm because each emitter leaves its device on the device's right
   side.
 - `.venv/bin/python studies/wire_r/run.py` puts half of each net's worst path in series with

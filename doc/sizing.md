@@ -111,8 +111,9 @@ signoff's core_gain after extraction (parasitics = "rc"):
 | ss_hot | 7.951 dB | 7.544 dB | +0.407 dB |
 | ff_cold | 8.262 dB | 7.975 dB | +0.286 dB |
 
-Runs: `make predict` and `make explain` after `signoff run signoff/rx_mixer.toml`, run of
-2026-12-21 on this sizing. Each is within the 1 dB tolerance. `lean-bias explain mixer` also
+Runs: `make predict` and `make explain` after `signoff run signoff/rx_mixer.toml`, the
+clean-clone CI run of the sizer's landing (2026-12-21), before the P/N routes were mirrored.
+The mirrored routes move core_gain by under 0.01 dB (the cell report). Each is within the 1 dB tolerance. `lean-bias explain mixer` also
 sets the Ic of every device and the V_CE of every unit beside a schematic .op at each corner.
 They agree within 0.01 % and 1 mV, because the tables and the .op use the same model, so that
 comparison checks the hand solution rather than the model.

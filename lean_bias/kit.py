@@ -53,15 +53,20 @@ def models_dir():
     return os.path.join(root(), "libs.tech", "ngspice", "models")
 
 
-def corners(limits_path=LIMITS):
-    """Corners of the locked specification, by name."""
+def read_limits(limits_path=LIMITS):
+    """The locked limits file as a mapping."""
     try:
         with open(limits_path, "rb") as fh:
-            data = tomllib.load(fh)
+            return tomllib.load(fh)
     except FileNotFoundError:
         raise KitError("%s: no such file" % limits_path) from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
         raise KitError("%s: garbled: %s" % (limits_path, exc)) from None
+
+
+def corners(limits_path=LIMITS):
+    """Corners of the locked specification, by name."""
+    data = read_limits(limits_path)
     check_kit(data.get("kit"))
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:

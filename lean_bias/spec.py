@@ -1,5 +1,4 @@
 import math
-import tomllib
 from dataclasses import dataclass
 
 import yaml
@@ -89,13 +88,7 @@ def _number(path, group, key, value):
 
 def gain_minimum(limits=kit.LIMITS):
     """The locked conversion_gain minimum in dB."""
-    try:
-        with open(limits, "rb") as fh:
-            data = tomllib.load(fh)
-    except FileNotFoundError:
-        raise SpecError("%s: no such file" % limits) from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
-        raise SpecError("%s: garbled: %s" % (limits, exc)) from None
+    data = kit.read_limits(limits)
     rows = [row for row in data.get("spec", []) if row.get("name") == "conversion_gain"]
     if len(rows) != 1 or not isinstance(rows[0].get("min"), (int, float)):
         raise SpecError("%s: no single conversion_gain row with a minimum" % limits)

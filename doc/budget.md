@@ -17,6 +17,7 @@ gilbert_core at tt, on the deck and netlist that signoff wrote for core_gain:
 | same command, three runs in the work tree, with another ngspice run on the machine, "c" | 10 008 | 4.49, 4.36, 3.80 | 0.449, 0.436, 0.380 |
 | clean-clone CI run of 2026-12-21 (tables and hand analysis), `make budget`, "rc" | 10 008 | 4.69 | 0.469 |
 | clean-clone CI run of 2026-12-21 (size mixer), `make budget`, "rc", sized core | 10 008 | 3.36 | 0.336 |
+| clean-clone CI run of 2026-12-21 (mirrored routes), `make budget`, "rc", 166 wire resistors | 10 008 | 2.43 | 0.243 |
 
 The plan's figure for an extracted netlist is 0.77 to 2.57 ms a point (design review R1); this
 core, with no MOS and its 203 wire resistors, is below it.
@@ -41,7 +42,10 @@ for a step of a MOS DC sweep.
 
 | run | netlist | points | ms a point | core-seconds |
 |---|---|---|---|---|
-| signoff: core_gain, tt, ss_hot, ff_cold | extracted gilbert_core, "rc" | 3 x 51 008 | 0.469 | 72 |
+| signoff: core_gain, tt, ss_hot, ff_cold | extracted gilbert_core, "rc", mirrored routes | 3 x 51 008 | 0.243 | 37 |
+| signoff: core_balance, tt, ss_hot, ff_cold | same | 3 x 51 008 | 0.243 | 37 |
+| signoff: faults, fixed_track_order (a copy: layout, lvs and pex, balance check; and the clean copy) | no simulation | | | 6 s wall |
+| studies/balance/run.py (by hand, not in CI) | signoff's extracted core_balance deck at tt, six variants | 6 x 51 008 | | 12 s wall on 6 workers |
 | make build: the device tables | one device a run | see "Tables" | | 14.3 s wall on 8 workers |
 | pytest: tests/test_predict.py, self-mixing at -30 and -10 dBc | gilbert_core schematic, two cores a deck | 2 x about 3 100 (61 ns at 20 ps) | | about 4 (2 runs in parallel) |
 | pytest: tests/test_tables.py, second simulations | one transistor a deck | 5 .op runs | | under 1 |
@@ -51,7 +55,7 @@ for a step of a MOS DC sweep.
 | make explain and pytest: tests/test_explain.py, tests/test_stack.py | gilbert_core schematic, .op | 3 + 2 .op runs | | under 2 |
 | pytest: tests/test_size_mixer.py | none (three sizer runs) | | | about 45 |
 
-ngspice in one signoff run: 72 core-seconds of the 80 core-minutes the plan allows.
+ngspice in one signoff run: 74 core-seconds of the 80 core-minutes the plan allows.
 
 ## CI
 
@@ -61,5 +65,6 @@ ngspice in one signoff run: 72 core-seconds of the 80 core-minutes the plan allo
 | gilbert_core (clean clone, `bash .ci/run`, 2026-12-21, with the wire-R study) | 8 | 148 s | 115 passed in 85 s | SIGNOFF OPEN |
 | tables and hand analysis, "rc" (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 175 s | 215 passed, 3 xfailed (listed misses) in 89 s | SIGNOFF OPEN, spec 26 s, drc 8 s |
 | size mixer and explain (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 229 s | 290 passed, 3 xfailed (listed misses) in 127 s | SIGNOFF OPEN, spec 22 s, drc 6 s |
+| mirrored routes and the balance check (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 180 s | 313 passed, 3 xfailed (listed misses) in 99 s | SIGNOFF OPEN, spec 20 s, drc 5 s, faults 6 s |
 
 The plan's bound: 30 min on 8 cores, 60 min on 2 cores.

@@ -20,7 +20,7 @@ gilbert_core at tt, on the deck and netlist that signoff wrote for core_gain:
 | clean-clone CI run of 2026-12-21 (mirrored routes), `make budget`, "rc", 166 wire resistors | 10 008 | 2.43 | 0.243 |
 
 The plan's figure for an extracted netlist is 0.77 to 2.57 ms a point (design review R1); this
-core, with no MOS and its 203 wire resistors, is below it.
+core, with no MOS and its 166 wire resistors, is below it.
 
 ## Tables
 
@@ -43,9 +43,9 @@ for a step of a MOS DC sweep.
 | run | netlist | points | ms a point | core-seconds |
 |---|---|---|---|---|
 | signoff: core_gain, tt, ss_hot, ff_cold | extracted gilbert_core, "rc", mirrored routes | 3 x 51 008 | 0.243 | 37 |
-| signoff: core_balance, tt, ss_hot, ff_cold | same | 3 x 51 008 | 0.243 | 37 |
+| signoff: core_balance, tt, ss_hot, ff_cold | same, two copies of the core a deck | 3 x 51 008 | about 0.49 (two cores) | about 75 |
 | signoff: faults, fixed_track_order (a copy: layout, lvs and pex, balance check; and the clean copy) | no simulation | | | 6 s wall |
-| studies/balance/run.py (by hand, not in CI) | signoff's extracted core_balance deck at tt, six variants | 6 x 51 008 | | 12 s wall on 6 workers |
+| studies/balance/run.py (by hand, not in CI) | signoff's extracted core_balance deck at tt (one-core form), six variants | 6 x 51 008 | | 12 s wall on 6 workers |
 | make build: the device tables | one device a run | see "Tables" | | 14.3 s wall on 8 workers |
 | pytest: tests/test_predict.py, self-mixing at -30 and -10 dBc | gilbert_core schematic, two cores a deck | 2 x about 3 100 (61 ns at 20 ps) | | about 4 (2 runs in parallel) |
 | pytest: tests/test_tables.py, second simulations | one transistor a deck | 5 .op runs | | under 1 |
@@ -55,7 +55,7 @@ for a step of a MOS DC sweep.
 | make explain and pytest: tests/test_explain.py, tests/test_stack.py | gilbert_core schematic, .op | 3 + 2 .op runs | | under 2 |
 | pytest: tests/test_size_mixer.py | none (three sizer runs) | | | about 45 |
 
-ngspice in one signoff run: 74 core-seconds of the 80 core-minutes the plan allows.
+ngspice in one signoff run: about 112 core-seconds of the 80 core-minutes the plan allows.
 
 ## CI
 

@@ -120,8 +120,9 @@ resistance from each cap's bottom plate to the VSS pin. Limits: 3 % a pair, 0.2 
   QEP / QEN -3.18 %.
 
 A second deck on the extracted core, core_balance (benches/core_balance.sp, two project stretch
-rows), runs the LO alone with a common-mode RF tone of 1 mV peak at 2.401 GHz. The mean of the
-differential output is the LO-only offset, and its 1 MHz part is the common-mode RF in the IF:
+rows), runs two copies of the core on one LO. The first has no RF: the mean of its differential
+output is the LO-only offset. The second takes a common-mode RF tone of 1 mV peak at 2.401 GHz:
+the 1 MHz part of its differential output is the common-mode RF in the IF.
 
 | corner | offset, before | offset, after | CM RF to IF, before | CM RF to IF, after |
 |---|---|---|---|---|
@@ -130,9 +131,10 @@ differential output is the LO-only offset, and its 1 MHz part is the common-mode
 | ff_cold | -109.4 uV | +49.2 uV | -68.3 dB | -63.2 dB |
 
 - Before: `signoff sim signoff/rx_mixer.toml core_balance` on the sized core with the first
-  routing. After: `signoff run signoff/rx_mixer.toml`, clean-clone CI run of 2026-12-21. The
-  schematic gives 0.000 uV and -225 dB (`signoff sim ... core_balance --corner tt
-  --schematic`).
+  routing, with an earlier form of the deck that took the offset from the core with the tone.
+  On the repaired core the two forms agree within 0.01 uV and 0.03 dB. After: `signoff run
+  signoff/rx_mixer.toml`, clean-clone CI run of 2026-12-21. The schematic gives 0.000 uV and
+  -225 dB (`signoff sim ... core_balance --corner tt --schematic`, earlier form).
 - The offset falls to a third, and is now set by the wire resistance of the load and supply
   paths. With those resistors shorted it is -4.8 uV at tt (`.venv/bin/python
   studies/balance/run.py`, which edits signoff's extracted deck at tt).

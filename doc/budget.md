@@ -43,7 +43,7 @@ for a step of a MOS DC sweep.
 | run | netlist | points | ms a point | core-seconds |
 |---|---|---|---|---|
 | signoff: core_gain, tt, ss_hot, ff_cold | extracted gilbert_core, "rc", mirrored routes | 3 x 51 008 | 0.243 | 37 |
-| signoff: core_balance, tt, ss_hot, ff_cold | same, two copies of the core a deck | 3 x 51 008 | about 0.49 (two cores) | about 75 |
+| signoff: core_balance, tt, ss_hot, ff_cold | same, two copies of the core a deck | 3 x 51 008 | about 0.49, an estimate: twice the one-core figure | about 75 |
 | signoff: faults, fixed_track_order (a copy: layout, lvs and pex, balance check; and the clean copy) | no simulation | | | 6 s wall |
 | studies/balance/run.py (by hand, not in CI) | signoff's extracted core_balance deck at tt (one-core form), six variants | 6 x 51 008 | | 12 s wall on 6 workers |
 | make build: the device tables | one device a run | see "Tables" | | 14.3 s wall on 8 workers |
@@ -66,5 +66,6 @@ ngspice in one signoff run: about 112 core-seconds of the 80 core-minutes the pl
 | tables and hand analysis, "rc" (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 175 s | 215 passed, 3 xfailed (listed misses) in 89 s | SIGNOFF OPEN, spec 26 s, drc 8 s |
 | size mixer and explain (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 229 s | 290 passed, 3 xfailed (listed misses) in 127 s | SIGNOFF OPEN, spec 22 s, drc 6 s |
 | mirrored routes and the balance check (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 180 s | 313 passed, 3 xfailed (listed misses) in 99 s | SIGNOFF OPEN, spec 20 s, drc 5 s, faults 6 s |
+| the same with the two-core core_balance deck (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 194 s | 313 passed, 3 xfailed (listed misses) in 99 s | SIGNOFF OPEN, spec 35 s, drc 6 s, faults 7 s |
 
 The plan's bound: 30 min on 8 cores, 60 min on 2 cores.

@@ -4,15 +4,12 @@ import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, ROOT)
+from lean_bias.checks.balance import net_of  # noqa: E402
 from lean_bias.ngspice import Job, run_all  # noqa: E402
 
 RUN = os.path.join(ROOT, "build/signoff/rx_mixer/spec/core_balance/tt")
 WORK = os.path.join(ROOT, "build/studies/balance")
 SIGNAL_NETS = ("IEN", "IEP", "TAIL", "OUTN", "OUTP", "VDD")
-
-
-def net(node):
-    return node.split("__label", 1)[0].upper()
 
 
 def keep_all(parts):
@@ -21,7 +18,7 @@ def keep_all(parts):
 
 # A wire resistor left out is shorted (1 mohm), not opened, so that its net stays joined.
 def no_signal_wire_r(parts):
-    if parts[0].startswith("Rw") and net(parts[1]) in SIGNAL_NETS:
+    if parts[0].startswith("Rw") and net_of(parts[1]) in SIGNAL_NETS:
         return parts[:3] + ["1e-3"]
     return parts
 
@@ -32,7 +29,7 @@ def no_wire_c(parts):
 
 def no_c_on(nets):
     def keep(parts):
-        if parts[0].startswith("Cw") and {net(parts[1]), net(parts[2])} & set(nets):
+        if parts[0].startswith("Cw") and {net_of(parts[1]), net_of(parts[2])} & set(nets):
             return None
         return parts
     return keep

@@ -6,7 +6,8 @@
 #   make lvs-kit   the kit's KLayout LVS on every cell (design review R2)
 #   make test      pytest
 #   make signoff   signoff run signoff/rx_mixer.toml (only SIGNOFF PASS is signed off)
-#   make predict   the hand analysis of gilbert_core against signoff's core_gain, within 1 dB
+#   make predict   the hand analysis of gilbert_core against signoff's core_gain: the schematic
+#                  prediction within 1 dB, the one with the extracted wiring within 0.2 dB
 #   make explain   each prediction of gilbert_core beside signoff's gain and a schematic .op
 #   make balance   P/N wiring balance and cap return of every cell on signoff's rc extraction
 #   make budget    ms a time point of a 10 k-point transient of the extracted gilbert_core at tt
@@ -28,7 +29,7 @@ export PDK := ihp-sg13g2
 CELLS := gilbert_core
 TABLE_DEVICES := sg13_hv_nmos sg13_hv_pmos npn13G2 rppd
 TABLE_SOURCES := lean_bias/tables.py lean_bias/kit.py lean_bias/ngspice.py lean_bias/benches.py \
-    signoff/rx_mixer.limits.toml
+    lean_bias/spec.py signoff/rx_mixer.limits.toml specs/rx_mixer_2g4.yaml
 VENV := .venv
 PY := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -55,13 +56,14 @@ schematics: install
 
 netlists: $(foreach c,$(CELLS),build/netlist/$(c).spice build/netlist/$(c).cdl)
 
-# xschem 3.4 exits 10 after a netlist written in batch mode, so the netlist itself is checked:
-# made afresh, with its .subckt and .ends lines.
+# xschem writes the netlist even when it exits non-zero (10 for a pin direction that differs
+# between the .sch and the .sym), so the file is removed then: a later make must not take it.
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	mkdir -p $(XHOME)/.xschem build/netlist
 	rm -f $@
-	cd xschem && HOME=$(XHOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x -o ../build/netlist \
-	    -N $*.spice --tcl 'set top_is_subckt 1; set undo_type memory' $*.sch > /dev/null || true
+	(cd xschem && HOME=$(XHOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x -o ../build/netlist \
+	    -N $*.spice --tcl 'set top_is_subckt 1; set undo_type memory' $*.sch) > /dev/null \
+	    || { status=$$?; rm -f $@; echo "xschem: netlist of $* failed, exit $$status" >&2; exit 1; }
 	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
 
 build/netlist/%.cdl: build/netlist/%.spice install
@@ -75,11 +77,13 @@ build/gds/%.gds: layout/%.py sizing/%.yaml lean_bias/layout/draw.py lean_bias/si
 	    -rd root=$(CURDIR) -rd out=$(CURDIR)/$@
 	test -s $@
 
-# One command a device writes its three corners (DEVICE_tt, _ss, _ff).
+# One command a device writes its three corners (DEVICE_tt, _ss, _ff) and the spec's
+# crossings (DEVICE_NAME).
 tables: $(foreach d,$(TABLE_DEVICES),build/tables/$(d)_tt.npz)
 
 build/tables/%_tt.npz: $(TABLE_SOURCES) $(VENV)/.installed
-	$(VENV)/bin/lean-bias tables --device $* --corners tt,ss,ff --out build/tables
+	$(VENV)/bin/lean-bias tables --device $* --corners tt,ss,ff --spec specs/rx_mixer_2g4.yaml \
+	    --out build/tables
 
 sizes: tables
 	$(VENV)/bin/lean-bias size mixer --spec specs/rx_mixer_2g4.yaml --check
@@ -96,9 +100,10 @@ test: build
 signoff: build
 	signoff run signoff/rx_mixer.toml
 
-# Needs the values of the last `make signoff`.
+# Needs the values and the rc netlist of the last `make signoff`.
 predict: install
-	$(VENV)/bin/lean-bias predict gilbert_core --against build/signoff/rx_mixer/spec/values.csv
+	$(VENV)/bin/lean-bias predict gilbert_core --against build/signoff/rx_mixer/spec/values.csv \
+	    --extracted build/signoff/rx_mixer/netlists/gilbert_core.spice
 
 # Needs the extracted netlists of the last `make signoff`.
 balance: install

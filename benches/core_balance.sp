@@ -5,10 +5,12 @@
 * IF periods) is the LO-only offset. The second takes a common-mode RF tone of 1 mV peak on RFP
 * and RFN, each through 25 ohm: the 1 MHz part of its differential output is the common-mode RF
 * that reaches the IF. Bias levels are the sizing record's (sizing/gilbert_core.yaml, bias).
-.param vb_lo = 2.37
+* bias written by `lean-bias size mixer --spec specs/rx_mixer_2g4.yaml`; change the spec, not these lines
+.param vb_lo = 2.35
 .param vb_rf = 1.69
 .param i_tail = 2.0m
 .param a_lo = 0.316
+* end of the written bias
 .param a_cm = 1m
 .param f_lo = 2.400G
 .param f_rf = 2.401G

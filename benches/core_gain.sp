@@ -2,12 +2,14 @@
 *
 * Sources. Bias levels are the sizing record's (sizing/gilbert_core.yaml, bias); a test
 * compares them. The tail is a bench-side ideal current source: gilbert_core has no tail device.
-* LO: 0.316 V peak differential (0 dBm into 50 ohm) on vb_lo. RF: 1 mV peak EMF differential
-* through Rs = 50 ohm in total, on vb_rf.
-.param vb_lo = 2.37
+* LO: a_lo peak differential (the spec's signals.lo_peak_v) on vb_lo. RF: 1 mV peak EMF
+* differential through Rs = 50 ohm in total, on vb_rf.
+* bias written by `lean-bias size mixer --spec specs/rx_mixer_2g4.yaml`; change the spec, not these lines
+.param vb_lo = 2.35
 .param vb_rf = 1.69
 .param i_tail = 2.0m
 .param a_lo = 0.316
+* end of the written bias
 .param a_rf = 1m
 .param f_lo = 2.400G
 .param f_rf = 2.401G

@@ -195,11 +195,12 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
        and 0.1 dB (tail): about 6.1 dB
      - high
      - the sizer counts these loads and targets at least 7.0 dB at every corner, from Gm
-     - ``lean-bias size mixer``: RE 187 ohm gives a block gain of 7.50, 7.22, 7.80 dB (tt,
-       ss_hot, ff_cold) with the loads counted; ``make predict`` and ``make explain`` hold the
-       bare core's prediction within 1 dB of core_gain (+0.34, +0.41, +0.29 dB)
-     - waits: the extracted rx_mixer (order of work 7); the bare core's prediction runs 0.3 to
-       0.4 dB high, so the block may land near 6.8 dB at ss_hot
+     - ``lean-bias size mixer``: RE 184.1 ohm gives a block gain of 7.50, 7.17, 7.84 dB (tt,
+       ss_hot, ff_cold) with the loads counted and the quad pair's series resistance in eta;
+       ``make predict`` and ``make explain`` hold the bare core's prediction with the
+       extracted wiring within 0.2 dB of core_gain (-0.02, +0.03, -0.06 dB)
+     - waits: the extracted rx_mixer (order of work 7); the bare core's prediction now tracks
+       its extraction, so the block's 7.17 dB at ss_hot is the figure to check
    * - R24 operating points
      - one .op and .ac took 0.25 to 0.28 s; psrr_mc, psrr and dac need about 4 200
      - medium

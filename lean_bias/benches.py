@@ -2,6 +2,7 @@
 
 - deck_params: the `.param name = value` lines of a deck, as numbers.
 - check_bias: a bench's bias parameters against the sizing record's bias.
+- set_bias: a deck with its written bias block replaced.
 - data_rows: the time points of a transient, from an ngspice log.
 - ms_per_point: a run's wall time over its time points.
 - spiceinit: the kit's .spiceinit in a run folder, with one ngspice thread.
@@ -15,7 +16,12 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf
                     re.I)
 
 # bench parameter -> (sizing record bias key, scale from the record's unit to SI)
-BIAS = {"vb_lo": ("vb_lo_v", 1.0), "vb_rf": ("vb_rf_v", 1.0), "i_tail": ("i_tail_ma", 1e-3)}
+BIAS = {"vb_lo": ("vb_lo_v", 1.0), "vb_rf": ("vb_rf_v", 1.0), "i_tail": ("i_tail_ma", 1e-3),
+        "a_lo": ("lo_peak_v", 1.0)}
+
+# Lines around the bias that `lean-bias size mixer` writes
+BIAS_BEGIN = "* bias written by `lean-bias size mixer"
+BIAS_END = "* end of the written bias"
 
 
 class BenchError(ValueError):
@@ -66,6 +72,41 @@ def check_bias(deck_text, record, rel_tol=1e-9):
             raise BenchError(".param %s = %g, the sizing record's bias.%s gives %g"
                              % (name, got, key, want))
     return params
+
+
+def bias_block(params, spec_path):
+    """The written bias of a deck: the marker lines around one .param line a parameter."""
+    lines = ["%s --spec %s`; change the spec, not these lines" % (BIAS_BEGIN, spec_path)]
+    lines += [".param %s = %s" % item for item in params.items()]
+    lines.append(BIAS_END)
+    return "\n".join(lines) + "\n"
+
+
+def bias_span(text, path="<deck>"):
+    """Indexes of the BIAS_BEGIN and BIAS_END lines of a deck (from 0)."""
+    lines = text.splitlines()
+    begins = [i for i, line in enumerate(lines) if line.startswith(BIAS_BEGIN)]
+    ends = [i for i, line in enumerate(lines) if line.rstrip() == BIAS_END]
+    if len(begins) != 1 or len(ends) != 1:
+        raise BenchError("%s: needs one line starting %r and one line %r, has %d and %d"
+                         % (path, BIAS_BEGIN, BIAS_END, len(begins), len(ends)))
+    if ends[0] < begins[0]:
+        raise BenchError("%s: line %d %r comes before line %d, the start of the written bias"
+                         % (path, ends[0] + 1, BIAS_END, begins[0] + 1))
+    return begins[0], ends[0]
+
+
+def set_bias(text, block, path="<deck>"):
+    """`text` with the lines from BIAS_BEGIN to BIAS_END replaced by `block`; every other
+    byte is kept."""
+    begin, end = bias_span(text, path)
+    lines = text.splitlines(keepends=True)
+    return "".join(lines[:begin]) + block + "".join(lines[end + 1:])
+
+
+def instantiates(text, cell):
+    """Whether a deck has an X line whose subcircuit is `cell`."""
+    return re.search(r"^\s*X\S*\s.*\s%s\s*$" % re.escape(cell), text, re.I | re.M) is not None
 
 
 def data_rows(log_text):

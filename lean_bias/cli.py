@@ -8,8 +8,8 @@ from pathlib import Path
 
 import yaml
 
-from . import explain, kit, sizing, spec, tables, xschem
-from .analysis import core, stack
+from . import benches, explain, kit, sizing, spec, tables, xschem
+from .analysis import core, stack, wiring
 from .size import mixer
 from .ngspice import NgspiceError
 
@@ -51,17 +51,20 @@ def _schematic(args: argparse.Namespace) -> int:
 def _tables(args: argparse.Namespace) -> int:
     devices = [d for d in args.device.split(",") if d]
     processes = [c for c in args.corners.split(",") if c]
-    if not devices or not processes:
-        raise CommandError("--device and --corners must name at least one each")
+    crossings = list(spec.load(args.spec, args.limits).crossings.values()) if args.spec else []
+    if not devices or not (processes or crossings):
+        raise CommandError("--device must name a device, and --corners or --spec a corner")
     for device in devices:
         kit.check_device(device)
     start = time.monotonic()
-    written, cost = tables.build(devices, processes, args.out, args.limits, args.work, args.jobs)
+    written, cost = tables.build(devices, processes, args.out, args.limits, args.work, args.jobs,
+                                 crossings=crossings)
     seconds = time.monotonic() - start
     for path in written:
         print("tables: wrote %s" % path)
+    # The plots show the locked processes only.
     for device in devices:
-        png = tables.plot(device, args.out, processes)
+        png = tables.plot(device, args.out, processes) if processes else None
         if png:
             print("tables: drew %s" % png)
     print("tables: %d runs, %d points, %.1f s wall on %d workers"
@@ -75,26 +78,46 @@ def _predict(args: argparse.Namespace) -> int:
     record = sizing.load(Path(args.root) / "sizing" / f"{args.cell}.yaml")
     a_lo = core.bench_lo(args.bench)
     corners = list(kit.corners(args.limits))
-    points = {c: core.operating_point(record, c, a_lo, args.tables, args.limits) for c in corners}
-    print("%-8s %7s %7s %8s %8s %8s %8s %8s %7s %8s %7s"
-          % ("corner", "RL", "RE", "Ic_in", "VCE_in", "VCE_q", "gm_in", "Gm", "eta", "G", "SI"))
-    print("%-8s %7s %7s %8s %8s %8s %8s %8s %7s %8s %7s"
-          % ("", "ohm", "ohm", "mA", "V", "V", "mS", "mS", "", "dB", "%"))
-    for c, p in points.items():
-        print("%-8s %7.1f %7.1f %8.4f %8.3f %8.3f %8.2f %8.3f %7.4f %8.3f %7.2f"
-              % (c, p.rl_ohm, p.re_ohm, p.ic_input_a * 1e3, p.vce_input_v, p.vce_quad_v,
-                 p.gm_input_s * 1e3, p.gm_eff_s * 1e3, p.eta, p.gain_db, 100 * p.si_coupled))
-    print("G = eta (2/pi) Gm RL alpha_quad, Gm = 1 / (RE/alpha_in + dVBE/dIc); LO %g V peak; "
-          "SI at %g dBc coupled LO" % (a_lo, core.COUPLED_LO_DBC))
+    predictions = {"schematic": {c: core.operating_point(record, c, a_lo, args.tables, args.limits)
+                            for c in corners}}
+    if args.extracted:
+        netlist = wiring.read(args.extracted)
+        f_rf = core.bench_param(args.bench, "f_rf")
+        predictions["extracted"] = {c: core.operating_point(record, c, a_lo, args.tables, args.limits,
+                                                       netlist, f_rf) for c in corners}
+    for name, points in predictions.items():
+        print("%s:" % name)
+        print("%-8s %7s %7s %8s %8s %8s %8s %8s %7s %8s %7s"
+              % ("corner", "RL", "RE", "Ic_in", "VCE_in", "VCE_q", "gm_in", "Gm", "eta", "G", "SI"))
+        print("%-8s %7s %7s %8s %8s %8s %8s %8s %7s %8s %7s"
+              % ("", "ohm", "ohm", "mA", "V", "V", "mS", "mS", "", "dB", "%"))
+        for c, p in points.items():
+            print("%-8s %7.1f %7.1f %8.4f %8.3f %8.3f %8.2f %8.3f %7.4f %8.3f %7.2f"
+                  % (c, p.rl_ohm, p.re_ohm, p.ic_input_a * 1e3, p.vce_input_v, p.vce_quad_v,
+                     p.gm_input_s * 1e3, p.gm_eff_s * 1e3, p.eta, p.gain_db, 100 * p.si_coupled))
+    print("G = eta (2/pi) Gm RL alpha_quad, Gm = 1 / (RE/alpha_in + dVBE/dIc), eta of the quad "
+          "pair from the table's dVBE/dIc; LO %g V peak; SI at %g dBc coupled LO"
+          % (a_lo, core.COUPLED_LO_DBC))
+    if args.extracted:
+        print("extracted: RE and RL with the wires between the two sides, Gm and eta with the "
+              "wiring capacitance of the IE and QE nodes (%s)" % args.extracted)
     if not args.against:
         return 0
+
     measured = core.simulated(args.against, args.row)
-    rows, worst, ok = core.compare({c: p.gain_db for c, p in points.items()}, measured)
-    for c, (pred, sim, diff, within) in rows.items():
-        print("%s gain: predicted %.3f dB, simulated %.3f dB, difference %+.3f dB: %s"
-              % (c, pred, sim, diff, "within" if within else "OUTSIDE"))
-    print("worst corner %s, %+.3f dB against a tolerance of %g dB"
-          % (worst, rows[worst][2], core.GAIN_TOLERANCE_DB))
+    ok = True
+    judged = [("schematic", core.GAIN_TOLERANCE_DB)]
+    if args.extracted:
+        judged.append(("extracted", core.EXTRACTED_TOLERANCE_DB))
+    for name, tolerance in judged:
+        rows, worst, within = core.compare({c: p.gain_db for c, p in predictions[name].items()},
+                                           measured, tolerance)
+        for c, (pred, sim, diff, inside) in rows.items():
+            print("%s gain %s: predicted %.3f dB, simulated %.3f dB, difference %+.3f dB: %s"
+                  % (name, c, pred, sim, diff, "within" if inside else "OUTSIDE"))
+        print("%s: worst corner %s, %+.3f dB against a tolerance of %g dB"
+              % (name, worst, rows[worst][2], tolerance))
+        ok = ok and within
     return 0 if ok else 1
 
 
@@ -103,7 +126,8 @@ def _size(args: argparse.Namespace) -> int:
         raise CommandError("size knows mixer only, not %r" % args.block)
     root = Path(args.root)
     the_spec = spec.load(root / args.spec, root / args.limits)
-    devices = stack.TableDevices(the_spec.corners, root / args.tables)
+    decks = _bench_decks(root)
+    devices = stack.TableDevices(the_spec.corners, root / args.tables, the_spec.crossings)
     sized = mixer.size(the_spec, devices)
     for line in sized.lines:
         print(line)
@@ -111,6 +135,8 @@ def _size(args: argparse.Namespace) -> int:
 
     texts = {"sizing/gilbert_core.yaml": mixer.record_text(sized, args.spec),
              "sizing/legs.yaml": mixer.legs_text(sized, args.spec)}
+    block = benches.bias_block(mixer.bench_params(sized), args.spec)
+    texts.update({rel: benches.set_bias(text, block, rel) for rel, text in decks.items()})
     record = sizing.from_data(yaml.safe_load(texts["sizing/gilbert_core.yaml"]),
                               "sizing/gilbert_core.yaml")
     sch_rel = "xschem/gilbert_core.sch"
@@ -118,7 +144,7 @@ def _size(args: argparse.Namespace) -> int:
         diffs = []
         for rel, text in texts.items():
             path = root / rel
-            old = path.read_text(encoding="utf-8") if path.is_file() else ""
+            old = _read_kept(path) if path.is_file() else ""
             if old != text:
                 diffs.append("".join(difflib.unified_diff(
                     old.splitlines(keepends=True), text.splitlines(keepends=True),
@@ -127,18 +153,40 @@ def _size(args: argparse.Namespace) -> int:
         diffs = [d for d in diffs if d]
         if diffs:
             sys.stdout.write("".join(diffs))
-            print("size mixer: the committed record, legs or schematic differ from what "
-                  "%s writes; run `%s size mixer --spec %s`" % (args.spec, PROG, args.spec),
+            print("size mixer: the committed record, legs, schematic or bench bias differ from "
+                  "what %s writes; run `%s size mixer --spec %s`" % (args.spec, PROG, args.spec),
                   file=sys.stderr)
             return 1
-        print("size mixer: sizing/gilbert_core.yaml, sizing/legs.yaml and %s match" % sch_rel)
+        print("size mixer: sizing/gilbert_core.yaml, sizing/legs.yaml, %s and the bias of %s "
+              "match" % (sch_rel, ", ".join(decks)))
         return 0
     for rel, text in texts.items():
-        (root / rel).write_text(text, encoding="utf-8")
-        print("size mixer: wrote %s" % rel)
+        with open(root / rel, "w", encoding="utf-8", newline="") as fh:
+            fh.write(text)
+        print("size mixer: wrote %s%s" % ("the bias of " if rel in decks else "", rel))
     xschem.write(root / sch_rel, record)
     print("size mixer: wrote %s" % sch_rel)
     return 0
+
+
+def _read_kept(path) -> str:
+    with open(path, encoding="utf-8", newline="") as fh:
+        return fh.read()
+
+
+def _bench_decks(root: Path) -> dict:
+    """rel -> text of every deck in benches/ that instantiates gilbert_core; each must hold
+    one written bias block."""
+    out = {}
+    for path in sorted((root / "benches").glob("*.sp")):
+        rel = path.relative_to(root).as_posix()
+        text = _read_kept(path)
+        if benches.instantiates(text, "gilbert_core"):
+            benches.bias_span(text, rel)
+            out[rel] = text
+    if not out:
+        raise CommandError("%s: no deck instantiates gilbert_core" % (root / "benches"))
+    return out
 
 
 def _print_stack(sized) -> None:
@@ -155,6 +203,14 @@ def _print_stack(sized) -> None:
     high = max(sized.levels, key=lambda level: level.vbc_quad_max_v)
     print("quad: smallest V_CE %.3f V at %s; largest V_BC %+.3f V at %s"
           % (low.vce_quad_min_v, low.point, high.vbc_quad_max_v, high.point))
+    for name, (level, margin) in stack.least_at_crossings(sized.levels).items():
+        print("least margin at %s (crossing) %+.3f V (%s) at %s"
+              % (name, margin.margin_v, margin.what, level.point))
+    locked = [level for level in sized.levels if not level.point.crossing]
+    if len(locked) < len(sized.levels):
+        level, margin = stack.worst(locked)
+        print("worst margin at the locked corners %+.3f V (%s) at %s"
+              % (margin.margin_v, margin.what, level.point))
     level, margin = stack.worst(sized.levels)
     print("worst margin %+.3f V (%s) at %s" % (margin.margin_v, margin.what, level.point))
 
@@ -178,10 +234,14 @@ def _parser() -> argparse.ArgumentParser:
     p.add_argument("--root", default=".", metavar="DIR", help="project root (default: .)")
     p.set_defaults(func=_schematic)
 
-    p = sub.add_parser("tables", help="device tables from ngspice sweeps at the locked corners")
+    p = sub.add_parser("tables", help="device tables from ngspice sweeps at the locked corners "
+                       "and the spec's crossings")
     p.add_argument("--device", required=True,
                    help="sg13_hv_nmos, sg13_hv_pmos, npn13G2 or rppd (several with commas)")
-    p.add_argument("--corners", default="tt,ss,ff", help="processes (default tt,ss,ff)")
+    p.add_argument("--corners", default="tt,ss,ff",
+                   help="processes (default tt,ss,ff; empty for the crossings alone)")
+    p.add_argument("--spec", default=None,
+                   help="a design intent whose crossings are built too (DEVICE_NAME.npz)")
     p.add_argument("--out", default="build/tables", help="folder of the tables")
     p.add_argument("--work", default=None, help="folder of the runs (default OUT/runs)")
     p.add_argument("--limits", default=kit.LIMITS, help="the locked limits file")
@@ -193,8 +253,12 @@ def _parser() -> argparse.ArgumentParser:
     p.add_argument("--tables", default="build/tables", help="folder of the tables")
     p.add_argument("--limits", default=kit.LIMITS, help="the locked limits file")
     p.add_argument("--bench", default="benches/core_gain.sp", help="deck giving the LO level")
-    p.add_argument("--against", default=None, metavar="VALUES_CSV",
-                   help="signoff's spec/values.csv: exit 1 when a corner misses by over 1 dB")
+    p.add_argument("--against", default=None, nargs="+", metavar="VALUES_CSV",
+                   help="signoff's spec/values.csv, or one a corner as `signoff sim` leaves "
+                        "them: exit 1 when a corner misses by over 1 dB")
+    p.add_argument("--extracted", default=None, metavar="NETLIST",
+                   help="signoff's rc netlist of the cell: also predict the extracted core, "
+                        "held within %g dB" % core.EXTRACTED_TOLERANCE_DB)
     p.add_argument("--row", default="core_gain", help="the row of VALUES_CSV to compare")
     p.add_argument("--root", default=".", metavar="DIR", help="project root (default: .)")
     p.set_defaults(func=_predict)
@@ -211,6 +275,8 @@ def _parser() -> argparse.ArgumentParser:
     p.add_argument("--bench", default="benches/core_gain.sp", help="deck giving the LO level")
     p.add_argument("--netlist", default="build/netlist/gilbert_core.spice",
                    help="schematic netlist of gilbert_core")
+    p.add_argument("--extracted", default=wiring.EXTRACTED, metavar="NETLIST",
+                   help="signoff's rc netlist of gilbert_core, for the gain with its wiring")
     p.add_argument("--work", default="build/explain", help="folder of the .op runs")
     p.add_argument("--png", default="build/explain/gain.png", help="chart of the gains")
     p.add_argument("--root", default=".", metavar="DIR", help="project root (default: .)")
@@ -221,7 +287,8 @@ def _parser() -> argparse.ArgumentParser:
     p.add_argument("--tables", default="build/tables", help="folder of the tables")
     p.add_argument("--limits", default=kit.LIMITS, help="the locked limits file")
     p.add_argument("--check", action="store_true",
-                   help="do not write; exit 1 when a committed record or schematic differs")
+                   help="do not write; exit 1 when a committed record, schematic or bench "
+                   "bias differs")
     p.add_argument("--root", default=".", metavar="DIR", help="project root (default: .)")
     p.set_defaults(func=_size)
     return parser

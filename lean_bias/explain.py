@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, sizing
-from .analysis import core
+from .analysis import core, wiring
 from .ngspice import Job, run_all
 
 CELL = "gilbert_core"
@@ -19,6 +19,7 @@ REPORT_GAIN = "spec.core_gain"
 REPORT_AGREEMENT_DB = 1e-4
 
 GAIN_TOLERANCE_DB = core.GAIN_TOLERANCE_DB
+EXTRACTED_TOLERANCE_DB = core.EXTRACTED_TOLERANCE_DB
 CURRENT_TOLERANCE = 0.10
 # A project choice, not a kit figure: 50 mV, about two V_T of error in the hand V_BE sums.
 VCE_TOLERANCE_V = 0.05
@@ -218,6 +219,9 @@ def op_deck(corner, record, netlist, units):
              kit.library_line("rppd", corner),
              cap_line(corner),
              ".temp %g" % corner.temp_c,
+             # From a cold start the op failed ("timestep too small") at tt with VB_LO 2.35 V
+             # and RE 187 ohm; the tables' settings hold it.
+             ".option gmin=1e-15 itl1=500",
              ".include %s" % os.path.abspath(netlist),
              "",
              "VDD vdd 0 %g" % corner.vdd_v,
@@ -283,8 +287,11 @@ def simulate(record, units, corner_names, netlist, work, limits=kit.LIMITS):
 
 # PREDICTION BESIDE SIMULATION
 
-def corner_figures(corner, point, gain_db, op, units):
+def corner_figures(corner, point, gain_db, op, units, extracted=None):
     figures = [Figure(corner, "gain", "dB", point.gain_db, gain_db, GAIN_TOLERANCE_DB)]
+    if extracted is not None:
+        figures.append(Figure(corner, "gain with the extracted wiring", "dB", extracted.gain_db,
+                              gain_db, EXTRACTED_TOLERANCE_DB))
     predicted_ic = {"input": point.ic_input_a, "quad": point.ic_quad_a}
     predicted_vce = {"input": point.vce_input_v, "quad": point.vce_quad_v}
 
@@ -303,7 +310,8 @@ def corner_figures(corner, point, gain_db, op, units):
 
 
 def plot_gains(rows, path):
-    """Bars of predicted and simulated gain a corner; rows: corner -> (predicted, simulated)."""
+    """Bars of predicted and simulated gain a corner; rows: corner -> (predicted, predicted
+    with the extracted wiring, simulated)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -311,9 +319,12 @@ def plot_gains(rows, path):
     names = list(rows)
     x = range(len(names))
     fig, ax = plt.subplots(figsize=(6, 4))
-    ax.bar([i - 0.2 for i in x], [rows[name][0] for name in names], 0.4,
+    ax.bar([i - 0.27 for i in x], [rows[name][0] for name in names], 0.27,
            yerr=GAIN_TOLERANCE_DB, capsize=6, label="predicted, +/- %g dB" % GAIN_TOLERANCE_DB)
-    ax.bar([i + 0.2 for i in x], [rows[name][1] for name in names], 0.4,
+    ax.bar([i for i in x], [rows[name][1] for name in names], 0.27,
+           yerr=EXTRACTED_TOLERANCE_DB, capsize=6,
+           label="predicted with the extracted wiring, +/- %g dB" % EXTRACTED_TOLERANCE_DB)
+    ax.bar([i + 0.27 for i in x], [rows[name][2] for name in names], 0.27,
            label="signoff, extracted")
     ax.set_xticks(list(x), names)
     ax.set_ylabel("conversion gain (dB)")
@@ -348,6 +359,10 @@ def command(args):
     a_lo = core.bench_lo(root / args.bench)
     points = {name: core.operating_point(record, name, a_lo, root / args.tables, limits)
               for name in names}
+    extracted = wiring.read(root / args.extracted)
+    f_rf = core.bench_param(root / args.bench, "f_rf")
+    wired = {name: core.operating_point(record, name, a_lo, root / args.tables, limits,
+                                        extracted, f_rf) for name in names}
 
     netlist = root / args.netlist
     units = netlist_units(netlist, record)
@@ -355,11 +370,12 @@ def command(args):
 
     figures = []
     for name in names:
-        figures += corner_figures(name, points[name], gains[name], ops[name], units)
+        figures += corner_figures(name, points[name], gains[name], ops[name], units,
+                                  wired[name])
     for figure in figures:
         print(figure.line())
-    png = plot_gains({name: (points[name].gain_db, gains[name]) for name in names},
-                     root / args.png)
+    png = plot_gains({name: (points[name].gain_db, wired[name].gain_db, gains[name])
+                      for name in names}, root / args.png)
     print("explain mixer: drew %s" % png)
 
     top = worst(figures)

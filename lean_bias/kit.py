@@ -110,6 +110,12 @@ def lib_sections(lib_file):
     return set(re.findall(r"(?im)^\s*\.lib\s+(\w+)\s*$", text))
 
 
+def processes():
+    """MOS process names of the kit's HV library (the X of each mos_X section)."""
+    names = (re.fullmatch(r"mos_([a-z]+)", s) for s in lib_sections(DEVICES["sg13_hv_nmos"][1]))
+    return {m.group(1) for m in names if m}
+
+
 def check_device(device):
     if device not in DEVICES:
         raise KitError("device %r is not in %s (known: %s)" % (device, KIT, ", ".join(DEVICES)))

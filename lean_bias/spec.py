@@ -1,5 +1,6 @@
 import math
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, field
 
 import yaml
 
@@ -20,6 +21,8 @@ SCHEMA = {
 }
 WHOLE = {("core", "units_per_device"), ("dac", "codes"), ("bias", "stack_sigmas")}
 SIGNED = {("signals", "coupled_lo_dbc")}
+CROSSING_KEYS = ("name", "process", "temp_c", "res", "cap", "hbt")
+NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 
 class SpecError(ValueError):
@@ -33,6 +36,7 @@ class Spec:
     values: dict          # (group, key) -> number
     corners: dict         # name -> kit.Corner
     gain_min_db: float    # the locked conversion_gain minimum
+    crossings: dict = field(default_factory=dict)   # name -> kit.Corner, beside the locked ones
 
     def __getitem__(self, name):
         group, key = name.split(".")
@@ -50,7 +54,7 @@ def load(path, limits=kit.LIMITS):
         raise SpecError("%s: garbled: %s" % (path, " ".join(str(exc).split()))) from None
     if not isinstance(data, dict):
         raise SpecError("%s: garbled: the spec is not a mapping" % path)
-    _keys(path, "", data, ("cell", "kit") + tuple(SCHEMA))
+    _keys(path, "", data, ("cell", "kit", "crossings") + tuple(SCHEMA))
     try:
         kit.check_kit(data["kit"])
     except kit.KitError as exc:
@@ -63,7 +67,9 @@ def load(path, limits=kit.LIMITS):
         _keys(path, group + ".", entries, keys)
         for key in keys:
             values[(group, key)] = _number(path, group, key, entries[key])
-    return Spec(path, str(data["cell"]), values, kit.corners(limits), gain_minimum(limits))
+    corners = kit.corners(limits)
+    crossings = _crossings(path, data["crossings"], corners, values[("supply", "vdd_v")])
+    return Spec(path, str(data["cell"]), values, corners, gain_minimum(limits), crossings)
 
 
 def _keys(path, where, data, keys):
@@ -73,6 +79,42 @@ def _keys(path, where, data, keys):
     for key in keys:
         if key not in data:
             raise SpecError("%s: %s%s: missing key" % (path, where, key))
+
+
+def _crossings(path, entries, corners, vdd_v):
+    if not isinstance(entries, list):
+        raise SpecError("%s: crossings: must be a list" % path)
+    processes = kit.processes()
+    # A crossing's tables are keyed by its name, so a name equal to a locked process would
+    # overwrite that process's DEVICE_PROCESS.npz.
+    taken = set(corners) | {c.process for c in corners.values()}
+    out = {}
+    for i, entry in enumerate(entries):
+        where = "%s: crossings[%d]" % (path, i)
+        if not isinstance(entry, dict):
+            raise SpecError("%s: must be a mapping" % where)
+        _keys(where, "", entry, CROSSING_KEYS)
+        name = entry["name"]
+        if not isinstance(name, str) or not NAME.fullmatch(name):
+            raise SpecError("%s: name %r is not a lower-case word" % (where, name))
+        where = "%s: crossing %s" % (path, name)
+        if name in taken:
+            raise SpecError("%s: the name clashes with a locked corner or its process" % where)
+        if name in out:
+            raise SpecError("%s: given twice" % where)
+        if not isinstance(entry["process"], str) or entry["process"] not in processes:
+            raise SpecError("%s: process %r is not one of %s"
+                            % (where, entry["process"], ", ".join(sorted(processes))))
+        temp = entry["temp_c"]
+        if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
+            raise SpecError("%s: temp_c %r is not a number" % (where, temp))
+        for key in ("res", "cap", "hbt"):
+            if entry[key] not in kit.GRADES:
+                raise SpecError("%s: %s %r is not one of %s"
+                                % (where, key, entry[key], ", ".join(kit.GRADES)))
+        out[name] = kit.Corner(name, entry["process"], float(temp), vdd_v, entry["res"],
+                               entry["cap"], entry["hbt"])
+    return out
 
 
 def _number(path, group, key, value):

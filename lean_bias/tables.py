@@ -96,7 +96,9 @@ def npn_deck(corner, nx):
             + "* AC drive of the base, 0.2 mohm at %s; gm is taken against v(b)\n" % NPN_AC_FREQ
             + "CB b a 1u\nVA a 0 dc 0 ac 1\n"
             + "* Each op starts cold; with the defaults a few of them fail to converge.\n"
-            + ".option gmin=1e-15 itl1=500\n"
+            + "* rshunt, 1 fS a node, holds the ops near BVceo (hbt_bcs at 85 C, V_CE 1.5 V),\n"
+            + "* where one of them ran to NaN without it.\n"
+            + ".option gmin=1e-15 itl1=500 rshunt=1e15\n"
             + ".control\n"
             + "foreach vce %s\n  alter VC dc = $vce\n  set last = 0\n" % vce_list
             + "  foreach ib %s\n    alter IB dc = $ib\n    op\n" % ib_list
@@ -130,16 +132,18 @@ def rppd_deck(corner):
     return "".join(lines)
 
 
-def jobs(device, corner, work):
-    base = os.path.join(work, "%s_%s" % (device, corner.process))
+def jobs(device, corner, work, key=None):
+    """The runs of a device at a corner; `key` names them and the table (default: the process)."""
+    key = key or corner.process
+    base = os.path.join(work, "%s_%s" % (device, key))
     if device in ("sg13_hv_nmos", "sg13_hv_pmos"):
-        return [Job("%s %s L=%g" % (device, corner.process, l), mos_deck(device, corner, l),
+        return [Job("%s %s L=%g" % (device, key, l), mos_deck(device, corner, l),
                     "%s_L%g" % (base, l)) for l in mos_lengths(device)]
     if device == "npn13G2":
-        return [Job("%s %s Nx=%d" % (device, corner.process, nx), npn_deck(corner, nx),
+        return [Job("%s %s Nx=%d" % (device, key, nx), npn_deck(corner, nx),
                     "%s_Nx%d" % (base, nx)) for nx in NPN_NX]
     if device == "rppd":
-        return [Job("%s %s" % (device, corner.process), rppd_deck(corner), base)]
+        return [Job("%s %s" % (device, key), rppd_deck(corner), base)]
     kit.check_device(device)
     raise TableError("no table is defined for %s" % device)
 
@@ -277,24 +281,30 @@ def mos_figures(id_a):
 # BUILD
 
 def build(devices, processes, out_dir="build/tables", limits=kit.LIMITS, work=None,
-          workers=None, progress=None):
-    """Sweep each device at each process corner into DEVICE_PROCESS.npz; paths and cost."""
+          workers=None, progress=None, crossings=()):
+    """Sweep each device at each process corner into DEVICE_PROCESS.npz and at each crossing
+    (a kit.Corner) into DEVICE_NAME.npz; paths and cost."""
     work = work or os.path.join(out_dir, "runs")
+    targets = [(kit.corner_of_process(p, limits), p, False) for p in processes]
+    targets += [(corner, corner.name, True) for corner in crossings]
+    keys = [key for _, key, _ in targets]
+    if len(set(keys)) != len(keys):
+        raise TableError("two tables would share a name: %s" % ", ".join(keys))
     plan = []
     for device in devices:
         kit.check_device(device)
-        for process in processes:
-            corner = kit.corner_of_process(process, limits)
-            plan.append((device, corner, jobs(device, corner, work)))
-    all_jobs = [job for _, _, group in plan for job in group]
+        for corner, key, crossing in targets:
+            plan.append((device, corner, key, crossing, jobs(device, corner, work, key)))
+    all_jobs = [job for *_, group in plan for job in group]
     workers = workers or os.cpu_count() or 1
     logs = run_all(all_jobs, workers, progress)
     cost = {"runs": len(all_jobs), "points": 0, "workers": min(workers, len(all_jobs))}
     os.makedirs(out_dir, exist_ok=True)
     written = []
-    for device, corner, group in plan:
+    for device, corner, key, crossing, group in plan:
         meta = {"device": device, "corner": corner.name, "process": corner.process,
-                "temp_c": corner.temp_c, "library": kit.library_line(device, corner)}
+                "temp_c": corner.temp_c, "res": corner.res, "cap": corner.cap, "hbt": corner.hbt,
+                "crossing": crossing, "library": kit.library_line(device, corner)}
         if device == "npn13G2":
             parts = [parse_npn(logs[job.name], job.folder, nx) for job, nx in zip(group, NPN_NX)]
             arrays = {name: np.stack([p[name] for p in parts]) for name in NPN_ARRAYS}
@@ -312,7 +322,7 @@ def build(devices, processes, out_dir="build/tables", limits=kit.LIMITS, work=No
             arrays = mos_figures(id_a)
             arrays.update(id=id_a, l_um=np.array(mos_lengths(device)), vds=vds_axis(),
                           vgs=vgs_axis(), w_um=np.array(MOS_W_UM))
-        path = os.path.join(out_dir, "%s_%s.npz" % (device, corner.process))
+        path = os.path.join(out_dir, "%s_%s.npz" % (device, key))
         np.savez_compressed(path, meta=np.array(json.dumps(meta)), **arrays)
         written.append(path)
     return written, cost
@@ -321,6 +331,7 @@ def build(devices, processes, out_dir="build/tables", limits=kit.LIMITS, work=No
 # LOOKUP
 
 def load(device, process, folder="build/tables"):
+    """The table of a device at a locked process or at a crossing, by name."""
     kit.check_device(device)
     path = os.path.join(folder, "%s_%s.npz" % (device, process))
     try:
@@ -447,6 +458,21 @@ class NpnTable(_Table):
         high = self._along_ic(figure, n, k + 1, ic)
         share = (vce - vces[k]) / (vces[k + 1] - vces[k])
         return low + share * (high - low)
+
+    def ic_range(self, nx, vce):
+        """(lowest, highest) collector current the table holds at Nx and V_CE, in A."""
+        n = self._row(nx)
+        vces = self.arrays["vce"]
+        if not vces[0] <= vce <= vces[-1]:
+            raise TableError("%s: VCE %g V is outside %g..%g V" % (self.path, vce, vces[0],
+                                                                  vces[-1]))
+        k = min(int(np.searchsorted(vces, vce, side="right")) - 1, len(vces) - 2)
+        lows, highs = [], []
+        for row in (k, k + 1):
+            count = int(self.arrays["valid"][n, row])
+            lows.append(self.arrays["ic"][n, row, 0])
+            highs.append(self.arrays["ic"][n, row, count - 1])
+        return float(max(lows)), float(min(highs))
 
     def knee(self, nx, ic, kind="iso", drop=KNEE_DROP):
         """The highest V_CE below 1.5 V at which gm falls `drop` below its value at 1.5 V."""

@@ -154,17 +154,34 @@ def signoff_files(tmp_path, gain_db):
 
 
 def test_command_at_tt(table_dir, tmp_path):
-    """The command's path at tt, against a gain 0.3 dB under the prediction (not a run)."""
+    """The command's path at tt, against gains set beside the predictions (not a run)."""
+    from test_wiring import sized_case
+
     predicted = core.operating_point(RECORD, "tt", 0.316, table_dir, LIMITS).gain_db
-    values, report = signoff_files(tmp_path, predicted - 0.3)
-    res = lean_bias("explain", "mixer", "--corners", "tt", "--tables", str(table_dir),
-                    "--values", str(values), "--report", str(report),
-                    "--work", str(tmp_path / "work"), "--png", str(tmp_path / "gain.png"))
+    extracted = sized_case(tmp_path)
+
+    def run(gain_db, tag):
+        values, report = signoff_files(tmp_path, gain_db)
+        return lean_bias("explain", "mixer", "--corners", "tt", "--tables", str(table_dir),
+                         "--values", str(values), "--report", str(report),
+                         "--extracted", str(extracted), "--work", str(tmp_path / tag),
+                         "--png", str(tmp_path / tag / "gain.png"))
+
+    # the hand case's 5 and 3 ohm take 0.155 dB
+    res = run(predicted - 0.3, "near")
     assert res.returncode == 0, res.stdout + res.stderr
     assert re.search(r"^tt gain: predicted .* within$", res.stdout, re.M)
+    assert re.search(r"^tt gain with the extracted wiring: predicted .* within$", res.stdout,
+                     re.M)
     assert len(re.findall(r"^tt Q\d Ic: ", res.stdout, re.M)) == 6
     assert len(re.findall(r"^tt Q\d[AB] V_CE: ", res.stdout, re.M)) == 12
-    assert (tmp_path / "gain.png").is_file()
+    assert (tmp_path / "near" / "gain.png").is_file()
+
+    res = run(predicted - 0.4, "far")
+    assert res.returncode == 1, res.stdout + res.stderr
+    assert re.search(r"^tt gain: predicted .* within$", res.stdout, re.M)
+    assert re.search(r"^tt gain with the extracted wiring: predicted .* OUTSIDE$", res.stdout,
+                     re.M)
 
 
 @pytest.mark.parametrize("args, words", [

@@ -35,7 +35,8 @@ def test_core_op_at_tt_against_hand_sums(tt):
     assert tt.vce_input_v == pytest.approx(vce, abs=0.005)
     assert tt.v_out_v == pytest.approx(3.3 - 2 * tt.ic_quad_a * tt.rl_ohm, abs=1e-9)
     assert tt.ic_input_a == pytest.approx(1e-3, rel=0.005)
-    assert tt.eta == pytest.approx(0.989, abs=0.0005)
+    assert tt.eta_tanh == pytest.approx(0.989, abs=0.0005)
+    assert 0.96 < tt.eta < tt.eta_tanh - 0.01
     assert tt.gm_eff_s == pytest.approx(1 / (tt.re_ohm + 1 / tt.gm_input_s), rel=0.01)
     assert 6.0 < tt.gain_db < 8.5
 
@@ -100,6 +101,29 @@ def test_garbled_values_fail(tmp_path, text, words):
         core.simulated(values(tmp_path, text), "core_gain")
 
 
+def test_values_one_file_a_corner(tmp_path):
+    files = []
+    for corner, gain in (("tt", 7.9), ("ss_hot", 7.6), ("ff_cold", 8.1)):
+        folder = tmp_path / corner
+        folder.mkdir()
+        files.append(values(folder, "row,where,value\ncore_gain,%s,%g\n" % (corner, gain)))
+    want = {"tt": 7.9, "ss_hot": 7.6, "ff_cold": 8.1}
+    assert core.simulated(files, "core_gain") == want
+    assert core.simulated(files[::-1], "core_gain") == want
+
+
+def test_values_corner_in_two_files_fails(tmp_path):
+    first, second = tmp_path / "a", tmp_path / "b"
+    first.mkdir()
+    second.mkdir()
+    files = [values(first, "row,where,value\ncore_gain,tt,7.9\n"),
+             values(second, "row,where,value\ncore_gain,ss_hot,7.6\ncore_gain,tt,7.8\n")]
+    with pytest.raises(PredictionError, match="tt is given in both"):
+        core.simulated(files, "core_gain")
+    with pytest.raises(PredictionError, match="no values file"):
+        core.simulated([], "core_gain")
+
+
 def test_missing_values_fail(tmp_path):
     with pytest.raises(PredictionError, match="no such file"):
         core.simulated(tmp_path / "none.csv", "core_gain")
@@ -142,9 +166,39 @@ def test_predict_command_exit_codes(table_dir, tmp_path):
     assert "worst corner" in res.stdout
     res = predict(near.replace("ss_hot,%.3f" % (gain["ss_hot"] - 0.3),
                                "ss_hot,%.3f" % (gain["ss_hot"] - 1.01)))
-    assert res.returncode == 1 and "ss_hot gain" in res.stdout and "OUTSIDE" in res.stdout
+    assert res.returncode == 1 and "schematic gain ss_hot" in res.stdout and "OUTSIDE" in res.stdout
     res = predict("row,where,value\ncore_gain,tt,7.0\n")
     assert res.returncode == 2 and "no simulated value" in res.stderr
+
+
+def test_predict_command_three_values_files_and_the_extracted_core(table_dir, tmp_path):
+    from test_wiring import sized_case
+    from lean_bias.analysis import wiring
+
+    netlist = sized_case(tmp_path)
+    extracted = {c: core.operating_point(RECORD, c, 0.316, table_dir, LIMITS,
+                                         wiring.read(netlist), 2.401e9).gain_db
+                 for c in ("tt", "ss_hot", "ff_cold")}
+
+    def predict(offsets):
+        files = []
+        for corner, gain in extracted.items():
+            folder = tmp_path / corner
+            folder.mkdir(exist_ok=True)
+            files.append(str(values(folder, "row,where,value\ncore_gain,%s,%.4f\n"
+                                    % (corner, gain - offsets.get(corner, 0.0)))))
+        return subprocess.run([sys.executable, "-m", "lean_bias.cli", "predict", "gilbert_core",
+                               "--tables", str(table_dir), "--extracted", str(netlist),
+                               "--against"] + files, capture_output=True, text=True, cwd=ROOT)
+
+    res = predict({"tt": 0.19, "ff_cold": -0.19})
+    assert res.returncode == 0, res.stdout + res.stderr
+    assert "extracted: worst corner" in res.stdout
+    res = predict({"ss_hot": 0.21})
+    assert res.returncode == 1
+    assert "extracted gain ss_hot" in res.stdout and "OUTSIDE" in res.stdout
+    res = predict({"ff_cold": -0.21})
+    assert res.returncode == 1 and "extracted gain ff_cold" in res.stdout
 
 
 # SELF-MIXING AGAINST A TRANSIENT
@@ -181,7 +235,7 @@ def test_self_mixing_at_minus_30_dbc(tt, self_mixing):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="miss:analysis:si_minus_10dbc: the linear dI equation "
-                   "gives 14.1 % at -10 dBc coupled LO, the schematic 12.2 %: 0.1 V peak "
+                   "gives 14.1 % at -10 dBc coupled LO, the schematic 12.3 %: 0.1 V peak "
                    "compresses the degenerated pair")
 def test_self_mixing_at_minus_10_dbc(tt, self_mixing):
     assert self_mixing[-10] == pytest.approx(hand_si(tt, -10), rel=0.05)

@@ -1,10 +1,11 @@
 import math
+import re
 import shutil
 
 import pytest
 import yaml
 
-from lean_bias import cli, kit, spec as specmod
+from lean_bias import benches, cli, kit, sizing, spec as specmod
 from lean_bias.analysis import stack
 from lean_bias.size import mixer
 from conftest import ROOT
@@ -20,10 +21,14 @@ def spec_variant(tmp_path, change, name="spec.yaml"):
     return path
 
 
+def devices_of(the_spec, table_dir):
+    return stack.TableDevices(the_spec.corners, table_dir, the_spec.crossings)
+
+
 @pytest.fixture(scope="module")
 def sized(table_dir):
     the_spec = specmod.load(SPEC)
-    return mixer.size(the_spec, stack.TableDevices(the_spec.corners, table_dir))
+    return mixer.size(the_spec, devices_of(the_spec, table_dir))
 
 
 # SPEC READER
@@ -57,6 +62,40 @@ def test_garbled_and_missing_spec_fail(tmp_path):
         specmod.load(path)
     with pytest.raises(specmod.SpecError, match="no such file"):
         specmod.load(tmp_path / "absent.yaml")
+
+
+def test_crossings_are_read():
+    crossings = specmod.load(SPEC).crossings
+    assert list(crossings) == ["ss_cold", "ff_hot", "fast_active", "slow_active"]
+    assert crossings["fast_active"] == kit.Corner("fast_active", "ff", 85.0, 3.3, "wcs", "wcs",
+                                                  "bcs")
+
+
+def crossing_edit(key, value):
+    def change(data):
+        entry = data["crossings"][1]
+        if value is None:
+            entry.pop(key)
+        else:
+            entry[key] = value
+    return change
+
+
+@pytest.mark.parametrize("change, words", [
+    (crossing_edit("hbt", "fast"), r"crossing ff_hot: hbt 'fast' is not one of typ, wcs, bcs"),
+    (crossing_edit("res", None), r"crossings\[1\]: res: missing key"),
+    (crossing_edit("vdd", 3.3), r"crossings\[1\]: vdd: unknown key"),
+    (crossing_edit("name", "ss_hot"), r"crossing ss_hot: the name clashes with a locked corner"),
+    (crossing_edit("name", "ff"), r"crossing ff: the name clashes"),
+    (crossing_edit("process", "nokit"), r"crossing ff_hot: process 'nokit' is not one of"),
+    (crossing_edit("temp_c", "hot"), r"crossing ff_hot: temp_c 'hot' is not a number"),
+    (lambda d: d["crossings"].append(dict(d["crossings"][0])), r"crossing ss_cold: given twice"),
+    (lambda d: d.pop("crossings"), r": crossings: missing key"),
+], ids=["grade", "missing", "unknown", "locked_name", "locked_process", "process", "temp",
+        "twice", "no_section"])
+def test_bad_crossing_fails(tmp_path, change, words):
+    with pytest.raises(specmod.SpecError, match=words):
+        specmod.load(spec_variant(tmp_path, change))
 
 
 def test_nokit_fails(tmp_path):
@@ -134,7 +173,9 @@ def test_gain_targets_just_past_in_both_orders(order):
 # THE STACK OF THE SIZED CORE
 
 def test_sized_stack_holds_at_every_point(sized):
-    assert len(sized.levels) == 3 * 3 * 2 * 2 * 3
+    crossings = [lv.point.corner for lv in sized.levels if lv.point.crossing]
+    assert len(sized.levels) == (3 + 4) * 3 * 2 * 2 * 3
+    assert sorted(set(crossings)) == sorted(sized.spec.crossings)
     level, margin = stack.check(sized.levels)
     assert margin.margin_v > 0
 
@@ -153,13 +194,13 @@ def test_a_stack_that_misses_is_refused(tmp_path, table_dir):
     path = spec_variant(tmp_path, lambda d: d["core"].update(load_drop_v=1.3))
     the_spec = specmod.load(path)
     with pytest.raises((stack.StackError, mixer.SizerError), match=r"code [-+]\d+, LO"):
-        mixer.size(the_spec, stack.TableDevices(the_spec.corners, table_dir))
+        mixer.size(the_spec, devices_of(the_spec, table_dir))
 
 
 # THE COMMAND
 
 def project_copy(tmp_path):
-    for rel in ("specs", "sizing", "xschem", "signoff"):
+    for rel in ("specs", "sizing", "xschem", "signoff", "benches"):
         shutil.copytree(ROOT / rel, tmp_path / rel)
     return tmp_path
 
@@ -169,9 +210,70 @@ def test_check_passes_on_the_committed_files_and_fails_on_an_edit(tmp_path, tabl
     args = ["size", "mixer", "--check", "--root", str(root), "--tables", str(table_dir)]
     assert cli.main(args) == 0
     record = root / "sizing/gilbert_core.yaml"
-    record.write_text(record.read_text().replace("vb_lo_v: 2.37", "vb_lo_v: 2.38"))
+    text = record.read_text()
+    edited = re.sub(r"vb_lo_v: [0-9.]+", "vb_lo_v: 1.23", text)
+    assert edited != text
+    record.write_text(edited)
     assert cli.main(args) == 1
     assert "vb_lo_v" in capsys.readouterr().out
+
+
+def test_check_fails_on_an_edited_deck_bias_and_writing_mends_it(tmp_path, table_dir, capsys):
+    root = project_copy(tmp_path)
+    args = ["size", "mixer", "--root", str(root), "--tables", str(table_dir)]
+    assert cli.main(args + ["--check"]) == 0
+    deck = root / "benches/core_balance.sp"
+    clean = deck.read_text()
+    begin, end = benches.bias_span(clean)
+    block = "".join(clean.splitlines(True)[begin:end + 1])
+    edited = re.sub(r"(?m)^\.param a_lo = .*$", ".param a_lo = 0.3", clean)
+    edited = edited.replace("* DUT: LO alone", "* DUT (kept): LO alone")
+    assert edited.count("(kept)") == 1 and ".param a_lo = 0.3\n" in edited
+    deck.write_text(edited)
+    capsys.readouterr()
+
+    assert cli.main(args + ["--check"]) == 1
+    out = capsys.readouterr().out
+    written = [line for line in block.splitlines() if line.startswith(".param a_lo = ")]
+    assert "-.param a_lo = 0.3\n" in out
+    assert "+%s\n" % written[0] in out
+    assert "(kept)" not in out
+    assert deck.read_text() == edited
+
+    assert cli.main(args) == 0
+    assert deck.read_text() == benches.set_bias(edited, block)
+    assert (root / "benches/core_gain.sp").read_text() == (ROOT / "benches/core_gain.sp").read_text()
+
+
+def test_deck_without_its_bias_block_is_refused(tmp_path, table_dir, capsys):
+    root = project_copy(tmp_path)
+    deck = root / "benches/core_gain.sp"
+    deck.write_text(deck.read_text().replace(benches.BIAS_END + "\n", ""))
+    args = ["size", "mixer", "--check", "--root", str(root), "--tables", str(table_dir)]
+    assert cli.main(args) == 2
+    assert "benches/core_gain.sp: needs one line" in capsys.readouterr().err
+
+
+def small_lo(data):
+    data["signals"]["lo_peak_v"] = 0.25
+    data["core"]["tail_ma"] = 1.8
+
+
+def test_a_new_spec_needs_no_deck_edit(tmp_path, table_dir):
+    root = project_copy(tmp_path)
+    spec_variant(root / "specs", small_lo, "small_lo.yaml")
+    args = ["size", "mixer", "--spec", "specs/small_lo.yaml", "--root", str(root),
+            "--tables", str(table_dir)]
+    assert cli.main(args) == 0
+    record = sizing.load(root / "sizing/gilbert_core.yaml")
+    for name in ("core_gain", "core_balance"):
+        text = (root / "benches" / (name + ".sp")).read_text()
+        assert ".param a_lo = 0.25\n" in text
+        assert ".param i_tail = 1.8m\n" in text
+        assert "--spec specs/small_lo.yaml`" in text
+        benches.check_bias(text, record)
+        committed = (ROOT / "benches" / (name + ".sp")).read_text()
+        assert benches.set_bias(text, "") == benches.set_bias(committed, "")
 
 
 def test_unknown_block_fails(tmp_path, table_dir):

@@ -1,9 +1,12 @@
 import dataclasses
+import json
 import math
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from lean_bias import kit, sizing
+from lean_bias import cli, kit, sizing
 from lean_bias.analysis import stack
 from lean_bias.ngspice import Job, run
 from conftest import CASES, ROOT
@@ -184,6 +187,49 @@ def test_empty_stack_fails():
         stack.worst([])
     with pytest.raises(stack.StackError):
         stack.least([])
+
+
+# CROSSINGS
+
+def at_crossing(design, name="ff_hot"):
+    point = stack.Point(name, 15, "peak", 3.3, 0, crossing=True)
+    return stack.level(design, point, RL, RE, Flat())
+
+
+def test_a_miss_at_a_crossing_is_refused_by_name():
+    design = shifted(vb_lo_v=quad_at(0.39), vb_rf_v=quad_at(0.39) - 0.7)
+    levels = [at(DESIGN, 0), at_crossing(DESIGN, "ss_cold"), at_crossing(design)]
+    with pytest.raises(stack.StackError,
+                       match=r"1 point\(s\):\s+ff_hot \(crossing\), code \+15, LO peak.*quad V_CE"):
+        stack.check(levels)
+
+
+@pytest.mark.parametrize("tight_first", [True, False])
+def test_least_margin_of_each_crossing_is_printed(tight_first, capsys):
+    tight = at_crossing(shifted(vb_lo_v=quad_at(0.42), vb_rf_v=quad_at(0.42) - 0.7))
+    loose = at_crossing(DESIGN)
+    other = at_crossing(DESIGN, "slow_active")
+    assert 0 < tight.worst.margin_v < loose.worst.margin_v
+    pair = [tight, loose] if tight_first else [loose, tight]
+    cli._print_stack(SimpleNamespace(levels=[at(DESIGN, 0)] + pair + [other]))
+    lines = [line for line in capsys.readouterr().out.splitlines()
+             if line.startswith("least margin at")]
+    assert lines == ["least margin at %s (crossing) %+.3f V (%s) at %s"
+                     % (level.point.corner, level.worst.margin_v, level.worst.what, level.point)
+                     for level in (tight, other)]
+    assert "ff_hot (crossing), code +15" in lines[0]
+
+
+def test_a_table_of_another_corner_is_refused(tmp_path):
+    crossing = kit.Corner("ff_hot", "ff", 85.0, 3.3, "bcs", "bcs", "bcs")
+    meta = {"corner": "ff_hot", "temp_c": 27.0, "library": kit.library_line("rppd", crossing)}
+    np.savez(tmp_path / "rppd_ff_hot.npz", meta=np.array(json.dumps(meta)), r=np.ones((2, 2)),
+             w_um=np.array([1.0, 2.0]), l_um=np.array([1.0, 2.0]))
+    devices = stack.TableDevices(kit.corners(), tmp_path, {"ff_hot": crossing})
+    with pytest.raises(stack.StackError, match="at 27 C .*, not for ff_hot at 85 C"):
+        devices.resistance("ff_hot", 1.5, 1.5)
+    with pytest.raises(stack.StackError, match="neither a locked corner nor a crossing"):
+        devices.resistance("ss_cold", 1.5, 1.5)
 
 
 # R3 ON THE TABLES

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 import subprocess
@@ -7,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from lean_bias import kit, sizing, tables
+from lean_bias import kit, sizing, spec, tables
 from lean_bias.analysis import hbt
 from lean_bias.analysis.switching import thermal_voltage
 from lean_bias.kit import KitError
@@ -84,6 +85,39 @@ def test_command_refuses_nokit():
                              capture_output=True, text=True, cwd=ROOT)
         assert res.returncode == 2, res.stdout + res.stderr
         assert "nokit" in res.stderr
+
+
+# CROSSINGS
+
+def crossing(name):
+    return spec.load(ROOT / "specs/rx_mixer_2g4.yaml", LIMITS).crossings[name]
+
+
+@pytest.mark.parametrize("name, mos, hbt, res, temp", [
+    ("fast_active", "mos_ff", "hbt_bcs", "res_wcs", "85"),
+    ("slow_active", "mos_ss", "hbt_wcs", "res_bcs", "-40"),
+    ("ff_hot", "mos_ff", "hbt_bcs", "res_bcs", "85"),
+])
+def test_crossing_decks_take_their_sections_and_temperature(name, mos, hbt, res, temp):
+    corner = crossing(name)
+    decks = {"cornerMOShv.lib " + mos: tables.mos_deck("sg13_hv_pmos", corner, 1.0),
+             "cornerHBT.lib " + hbt: tables.npn_deck(corner, 1),
+             "cornerRES.lib " + res: tables.rppd_deck(corner)}
+    for section, deck in decks.items():
+        assert re.findall(r"(?m)^\.lib .*$", deck) == [".lib " + section]
+        assert re.findall(r"(?m)^\.temp .*$", deck) == [".temp " + temp]
+        assert deck.startswith("* table ") and " %s (" % name in deck.splitlines()[0]
+
+
+def test_crossing_runs_are_kept_apart_from_the_locked_ones(tmp_path):
+    hot = crossing("ff_hot")
+    locked = tables.jobs("npn13G2", kit.corner_of_process("ff", LIMITS), str(tmp_path))
+    apart = tables.jobs("npn13G2", hot, str(tmp_path), hot.name)
+    assert not {j.name for j in locked} & {j.name for j in apart}
+    assert all("npn13G2_ff_hot_Nx" in j.folder for j in apart)
+    with pytest.raises(TableError, match="share a name"):
+        tables.build(["rppd"], ["ff"], str(tmp_path), LIMITS,
+                     crossings=[dataclasses.replace(hot, name="ff")])
 
 
 # NGSPICE RUNS

@@ -190,7 +190,7 @@ C {lab_pin.sym} 300 -280 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 300 -220 0 1 {name=l76 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/rppd.sym} 500 650 0 0 {name=RE1
 w=4e-06
-l=2.615e-06
+l=2.57e-06
 model=rppd
 body=VSS
 spiceprefix=X
@@ -201,7 +201,7 @@ C {lab_pin.sym} 500 620 0 1 {name=l77 sig_type=std_logic lab=IEP}
 C {lab_pin.sym} 500 680 0 1 {name=l78 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/rppd.sym} 700 650 0 0 {name=RE2
 w=4e-06
-l=2.615e-06
+l=2.57e-06
 model=rppd
 body=VSS
 spiceprefix=X
@@ -234,7 +234,7 @@ C {lab_pin.sym} 900 -280 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 -220 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 100 650 0 0 {name=RDE1
 w=4e-06
-l=2.615e-06
+l=2.57e-06
 model=rppd
 body=VSS
 spiceprefix=X
@@ -245,7 +245,7 @@ C {lab_pin.sym} 100 620 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 680 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1300 650 0 0 {name=RDE2
 w=4e-06
-l=2.615e-06
+l=2.57e-06
 model=rppd
 body=VSS
 spiceprefix=X
@@ -276,10 +276,10 @@ C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -240 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -180 0 0 {name=p3 lab=OUTP}
 C {iopin.sym} -300 -120 0 0 {name=p4 lab=OUTN}
-C {iopin.sym} -300 -60 0 0 {name=p5 lab=LOP}
-C {iopin.sym} -300 0 0 0 {name=p6 lab=LON}
-C {iopin.sym} -300 60 0 0 {name=p7 lab=RFP}
-C {iopin.sym} -300 120 0 0 {name=p8 lab=RFN}
+C {ipin.sym} -300 -60 0 0 {name=p5 lab=LOP}
+C {ipin.sym} -300 0 0 0 {name=p6 lab=LON}
+C {ipin.sym} -300 60 0 0 {name=p7 lab=RFP}
+C {ipin.sym} -300 120 0 0 {name=p8 lab=RFN}
 C {iopin.sym} -300 180 0 0 {name=p9 lab=TAIL}
 T {Gilbert core of rx_mixer. Quad Q3..Q6: each two npn13G2 units at diagonally opposite places of a 2 x 4 array.} -300 -460 0 0 0.4 0.4 {}
 T {Inner nets read by benches: QEP QEN (quad emitters), IEP IEN (input-pair emitters). Device sizes come from sizing/gilbert_core.yaml.} -300 -420 0 0 0.4 0.4 {}

@@ -5,12 +5,13 @@ from dataclasses import dataclass
 from .. import kit, tables
 from ..benches import deck_params
 from ..sizing import SizingError
-from . import hbt
-from .mixer import (conversion_gain, coupled_lo_peak, degenerated_gm, gain_db, imbalance,
+from . import hbt, wiring
+from .mixer import (conversion_gain, coupled_lo_peak, gain_db, imbalance,
                     self_mixing_current)
 from .switching import switch_efficiency
 
 GAIN_TOLERANCE_DB = 1.0
+EXTRACTED_TOLERANCE_DB = 0.2
 COUPLED_LO_DBC = -10.0
 ITERATIONS = 8
 
@@ -35,6 +36,7 @@ class CorePoint:
     beta_input: float
     beta_quad: float
     eta: float
+    eta_tanh: float            # ideal exponential pair, for the record
     gm_eff_s: float
     gain_vv: float
     gain_db: float
@@ -58,8 +60,11 @@ def resistor(record, group, table):
     return table.resistance(size["w_um"], size["l_um"])
 
 
-def operating_point(record, corner, a_lo_v, table_dir="build/tables", limits=kit.LIMITS):
-    """The core's op and predicted gain at a locked corner, with the LO at its crossing."""
+def operating_point(record, corner, a_lo_v, table_dir="build/tables", limits=kit.LIMITS,
+                    extracted=None, f_rf_hz=None):
+    """The core's op and predicted gain at a locked corner, with the LO at its crossing; with
+    `extracted` (a parsed rc netlist) the wires in the RE and RL paths and the wiring
+    capacitance of the emitter nodes at f_rf_hz are counted."""
     point = kit.corners(limits).get(corner)
     if point is None:
         raise PredictionError("no locked corner %r" % corner)
@@ -93,12 +98,23 @@ def operating_point(record, corner, a_lo_v, table_dir="build/tables", limits=kit
     gm_in = hbt.device_gm(npn, nx_in, units_in, ic_in, vce_in)
     alpha_in = _alpha(hbt.beta(npn, nx_in, ic_in / units_in, vce_in))
     alpha_q = _alpha(hbt.beta(npn, nx_q, ic_q / units_q, vce_q))
-    eta = switch_efficiency(a_lo_v, point.temp_c)
-    gm_eff = degenerated_gm(re / alpha_in, 1.0 / gm_in)
+    c_qe, f_rf, z_e = 0.0, 0.0, re
+    if extracted is not None:
+        if not f_rf_hz or f_rf_hz <= 0:
+            raise PredictionError("the extracted prediction needs the RF frequency")
+        wiring.check_sizes(extracted, [(record.groups[g].size["w_um"], record.groups[g].size["l_um"])
+                                       for g in ("re", "rl")])
+        wires = wiring.at_corner(extracted, rppd.resistance, re, rl)
+        rl, re, c_qe, f_rf = wires.rl_ohm, wires.re_ohm, wires.c_qe_f, f_rf_hz
+        z_e = wiring.emitter_impedance(re, wires.c_ie_f, f_rf)
+    eta = hbt.pair_efficiency(npn, nx_q, units_q, 2 * ic_q, vce_q, a_lo_v, point.temp_c,
+                              c_node_f=c_qe, f_hz=f_rf)
+    eta_tanh = switch_efficiency(a_lo_v, point.temp_c)
+    gm_eff = 1.0 / abs(z_e / alpha_in + 1.0 / gm_in)
     gain = conversion_gain(eta, gm_eff, rl, alpha_q)
     offset = self_mixing_current(eta, gm_eff, coupled_lo_peak(a_lo_v, COUPLED_LO_DBC))
-    figures = (rl, re, ic_in, ic_q, vce_in, vce_q, v_out, gm_in, beta_in, beta_q, eta, gm_eff,
-               gain, gain_db(gain), imbalance(offset, i_tail))
+    figures = (rl, re, ic_in, ic_q, vce_in, vce_q, v_out, gm_in, beta_in, beta_q, eta, eta_tanh,
+               gm_eff, gain, gain_db(gain), imbalance(offset, i_tail))
     return CorePoint(corner, point.temp_c, point.vdd_v, *(float(v) for v in figures))
 
 
@@ -106,20 +122,36 @@ def _alpha(beta):
     return beta / (beta + 1.0)
 
 
-def bench_lo(deck_path):
-    """The LO peak of a bench deck (.param a_lo), the condition the gain is measured at."""
+def bench_param(deck_path, name):
+    """A .param of a bench deck, such as the LO peak a_lo the gain is measured at."""
     try:
         with open(deck_path) as fh:
             params = deck_params(fh.read())
     except OSError as exc:
         raise PredictionError("%s: cannot read: %s" % (deck_path, exc)) from None
-    if "a_lo" not in params:
-        raise PredictionError("%s: no .param a_lo" % deck_path)
-    return params["a_lo"]
+    if name not in params:
+        raise PredictionError("%s: no .param %s" % (deck_path, name))
+    return params[name]
+
+
+def bench_lo(deck_path):
+    return bench_param(deck_path, "a_lo")
 
 
 def simulated(values_csv, row):
-    """corner -> value of one row of signoff's spec/values.csv."""
+    """corner -> value of one row of signoff's spec/values.csv, or of several, one a run of
+    `signoff sim`; a corner given twice fails."""
+    if isinstance(values_csv, (list, tuple)):
+        if not values_csv:
+            raise PredictionError("no values file given")
+        out, source = {}, {}
+        for path in values_csv:
+            for corner, value in simulated(path, row).items():
+                if corner in out:
+                    raise PredictionError("%s at %s is given in both %s and %s"
+                                          % (row, corner, source[corner], path))
+                out[corner], source[corner] = value, path
+        return out
     try:
         with open(values_csv, newline="") as fh:
             reader = csv.DictReader(fh)

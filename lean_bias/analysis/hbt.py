@@ -1,4 +1,5 @@
 from ..tables import TableError
+from .switching import divided_efficiency
 from .switching import positive, thermal_voltage
 
 STACK_FLOOR_V = 0.4
@@ -51,3 +52,26 @@ def _kind(kind, figure):
     if kind not in ("iso", "dc"):
         raise TableError("kind %r is not iso or dc" % (kind,))
     return "%s_%s" % (figure, kind)
+
+
+def pair_efficiency(table, nx, units, i_pair_a, vce_v, a_lo_v, temp_c, points=1024,
+                    c_node_f=0.0, f_hz=0.0):
+    """eta of a quad pair, each device `units` units, from the table's isothermal dVBE/dIc.
+
+    The series resistance of the quad (re, rb/beta) softens the split against the LO and takes
+    part of the RF current into the device that is switching off.
+    """
+    if int(units) != units or units < 1:
+        raise ValueError("units must be a whole number of at least 1, got %r" % units)
+    i_pair = positive("i_pair_a", i_pair_a)
+    low, high = table.ic_range(nx, positive("vce_v", vce_v))
+    if i_pair / units > high:
+        raise TableError("%s: %g A a unit is above the table's %g A at Nx %d, VCE %g V"
+                         % (table.path, i_pair / units, high, nx, vce_v))
+    low = max(low * (1 + 1e-9), 1e-3 * i_pair / units) * units
+
+    def resistance(i):
+        return [table.at("dvbe_dic_iso", nx, float(value) / units, vce_v) / units
+                for value in i]
+
+    return divided_efficiency(a_lo_v, resistance, i_pair, low, temp_c, points, c_node_f, f_hz)

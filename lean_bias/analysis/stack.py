@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from .. import tables
+from .. import kit, tables
 from . import hbt
 
 FLOOR_QUAD_V = hbt.STACK_FLOOR_V
@@ -23,10 +23,12 @@ class Point:
     lo: str
     vdd_v: float
     sigmas: float
+    crossing: bool = False     # a crossing of the spec, not a locked corner
 
     def __str__(self):
-        return "%s, code %+d, LO %s, %.1f V, reference %+g sigma" % (
-            self.corner, self.code, self.lo, self.vdd_v, self.sigmas)
+        return "%s%s, code %+d, LO %s, %.1f V, reference %+g sigma" % (
+            self.corner, " (crossing)" if self.crossing else "", self.code, self.lo, self.vdd_v,
+            self.sigmas)
 
 
 @dataclass(frozen=True)
@@ -102,26 +104,45 @@ def least(margins):
     return worst
 
 
-def points(corners, codes, vdds, sigmas):
-    return [Point(c, code, lo, vdd, s) for c in corners for code in codes for lo in PHASES
-            for vdd in vdds for s in sigmas]
+def points(corners, codes, vdds, sigmas, crossing=False):
+    return [Point(c, code, lo, vdd, s, crossing) for c in corners for code in codes
+            for lo in PHASES for vdd in vdds for s in sigmas]
 
 
 class TableDevices:
-    """Device figures at a locked corner, from build/tables."""
+    """Device figures at a locked corner or a crossing, from build/tables."""
 
-    def __init__(self, corners, table_dir="build/tables"):
-        self.corners = corners
+    def __init__(self, corners, table_dir="build/tables", crossings=None):
+        crossings = crossings or {}
+        clash = set(corners) & set(crossings)
+        if clash:
+            raise StackError("crossing %s has the name of a locked corner"
+                             % ", ".join(sorted(clash)))
+        self.corners = {**corners, **crossings}
+        self.crossings = set(crossings)
         self.table_dir = table_dir
         self._tables = {}
         self._knees = {}
+        self._etas = {}
+        self._vsgs = {}
 
     def _table(self, device, corner):
-        process = self.corners[corner].process
-        key = (device, process)
-        if key not in self._tables:
-            self._tables[key] = tables.load(device, process, self.table_dir)
-        return self._tables[key]
+        if corner not in self.corners:
+            raise StackError("%s is neither a locked corner nor a crossing" % corner)
+        record = self.corners[corner]
+        key = corner if corner in self.crossings else record.process
+        if (device, key) not in self._tables:
+            table = tables.load(device, key, self.table_dir)
+            # A table left from an older spec or limits file would be read without a word.
+            library = kit.library_line(device, record)
+            if (table.corner, table.temp_c, table.meta.get("library")) != (
+                    corner, record.temp_c, library):
+                raise StackError("%s was built for %s at %g C with %s, not for %s at %g C with "
+                                 "%s; run `make build`" % (table.path, table.corner, table.temp_c,
+                                                           table.meta.get("library"), corner,
+                                                           record.temp_c, library))
+            self._tables[(device, key)] = table
+        return self._tables[(device, key)]
 
     def temp_c(self, corner):
         return self.corners[corner].temp_c
@@ -141,6 +162,14 @@ class TableDevices:
     def beta_iso(self, corner, nx, ic_a, vce_v):
         return float(hbt.beta(self._table("npn13G2", corner), nx, ic_a, _inside(vce_v)))
 
+    def pair_efficiency(self, corner, nx, units, i_pair_a, vce_v, a_lo_v):
+        key = (corner, nx, units, round(i_pair_a, 9), round(_inside(vce_v), 4), a_lo_v)
+        if key not in self._etas:
+            self._etas[key] = hbt.pair_efficiency(self._table("npn13G2", corner), nx, units,
+                                                  i_pair_a, _inside(vce_v), a_lo_v,
+                                                  self.temp_c(corner))
+        return self._etas[key]
+
     def knee(self, corner, nx, ic_a):
         key = (corner, nx, round(ic_a, 9))
         if key not in self._knees:
@@ -148,7 +177,11 @@ class TableDevices:
         return self._knees[key]
 
     def vsg(self, corner, gm_id, l_um, vsd_v):
-        return self._table("sg13_hv_pmos", corner).vgs_for("gm_id", gm_id, l_um, vsd_v)
+        key = (corner, gm_id, l_um, vsd_v)
+        if key not in self._vsgs:
+            table = self._table("sg13_hv_pmos", corner)
+            self._vsgs[key] = table.vgs_for("gm_id", gm_id, l_um, vsd_v)
+        return self._vsgs[key]
 
     def id_w(self, corner, gm_id, l_um, vsd_v):
         table = self._table("sg13_hv_pmos", corner)
@@ -244,6 +277,18 @@ def worst(levels):
         if margin.margin_v < found[1].margin_v:
             found = item, margin
     return found
+
+
+def least_at_crossings(levels):
+    """crossing -> (level, margin) of its least margin, in order of first appearance."""
+    out = {}
+    for item in levels:
+        if not item.point.crossing:
+            continue
+        name, margin = item.point.corner, item.worst
+        if name not in out or margin.margin_v < out[name][1].margin_v:
+            out[name] = (item, margin)
+    return out
 
 
 def misses(levels):

@@ -73,3 +73,52 @@ def switch_efficiency(a_lo_v, temp_c=27.0, points=4096):
     # The midpoint sum of |sin| overshoots 2/pi by about (pi/N)^2/6, so clip at 1: a large
     # finite A must stay a valid efficiency for the gain and offset equations.
     return min(eta, 1.0)
+
+
+def divided_efficiency(a_lo_v, resistance, i_pair_a, i_low_a, temp_c=27.0, points=1024,
+                       c_node_f=0.0, f_hz=0.0):
+    """eta of a switching pair whose devices are not ideal exponentials.
+
+    resistance(i) is dVBE/dIc in ohm of one device carrying i (an array), valid from i_low_a
+    up to i_pair_a. The LO splits the pair current where VBE(i1) - VBE(i2) = A sin th, with VBE
+    the integral of resistance, and the RF current in the pair divides in the inverse ratio of
+    the two resistances: s = (r2 - r1) / (r1 + r2). eta = (pi/2) |<s sin th>|. A capacitance
+    c_node_f on the pair's emitter node takes its share of the RF current at f_hz first.
+    """
+    a = non_negative("a_lo_v", a_lo_v, infinite=True)
+    i_pair = positive("i_pair_a", i_pair_a)
+    low = positive("i_low_a", i_low_a)
+    if low >= i_pair / 2:
+        raise ValueError("i_low_a %g A must lie below half the pair current %g A" % (low, i_pair))
+    if math.isinf(a):
+        return 1.0
+    vt = thermal_voltage(temp_c)
+
+    # VBE of one device from its lowest current; below it an exponential with the same series part
+    grid = np.exp(np.linspace(math.log(low), math.log(i_pair), 601))
+    grid[0], grid[-1] = low, i_pair
+    r_grid = np.asarray(resistance(grid), dtype=float)
+    if r_grid.shape != grid.shape or not np.all(np.isfinite(r_grid)) or np.any(r_grid <= 0):
+        raise ValueError("resistance must give a positive finite value at every current")
+    v_grid = np.concatenate([[0.0], np.cumsum(0.5 * (r_grid[1:] + r_grid[:-1]) * np.diff(grid))])
+    series = r_grid[0] - vt / low
+
+    def vbe(i):
+        below = vt * np.log(np.maximum(i, 1e-300) / low) + series * (i - low)
+        return np.where(i < low, below, np.interp(i, grid, v_grid))
+
+    def r_of(i):
+        return np.where(i < low, vt / np.maximum(i, 1e-300) + series, np.interp(i, grid, r_grid))
+
+    # split against the LO, then the division of the RF current
+    x_axis = np.tanh(np.linspace(-12.0, 12.0, 8001))
+    v_axis = vbe(i_pair * (1 + x_axis) / 2) - vbe(i_pair * (1 - x_axis) / 2)
+    if np.any(np.diff(v_axis) <= 0):
+        raise ValueError("VBE from resistance is not monotonic over the pair current")
+    theta = lo_phases(points)
+    sine = np.sin(theta)
+    x = np.interp(a * sine, v_axis, x_axis)
+    r1, r2 = r_of(i_pair * (1 + x) / 2), r_of(i_pair * (1 - x) / 2)
+    omega_c = 2.0 * math.pi * non_negative("f_hz", f_hz) * non_negative("c_node_f", c_node_f)
+    share = (r2 - r1) / (r1 + r2) / (1.0 + 1j * omega_c * r1 * r2 / (r1 + r2))
+    return min(0.5 * math.pi * abs(complex(np.mean(share * sine))), 1.0)

@@ -26,6 +26,7 @@ class Device:
     name: str
     nodes: list
     model: str
+    params: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -143,7 +144,7 @@ def parse_device(fields, where):
     if len(nodes) not in counts:
         raise BalanceError("%s: %s has %d nodes, a %s has %s" % (
             where, fields[0], len(nodes), model, " or ".join(map(str, counts))))
-    return Device(fields[0], nodes, model)
+    return Device(fields[0], nodes, model, dict(token.split("=", 1) for token in params))
 
 
 def wiring_capacitance(netlist, net):

@@ -9,7 +9,6 @@ from .. import sizing
 from ..analysis import stack
 from ..analysis.dac import unit_current
 from ..analysis.mixer import conversion_gain, degenerated_gm, gain_db
-from ..analysis.switching import switch_efficiency
 
 GRID_UM = sizing.GRID_UM
 BIAS_STEP_V = 0.01
@@ -44,9 +43,9 @@ class Sizing:
     rl: Resistor
     re: Resistor
     cload_um: float
-    resistors: dict            # corner -> (RL, RE) in ohm from the rppd tables
+    resistors: dict            # corner or crossing -> (RL, RE) in ohm from the rppd tables
     gains: dict                # corner -> (least block gain in dB, its code)
-    levels: list               # every stack point
+    levels: list               # every stack point, crossings last
     legs: dict
     lines: list                # printed figures with their equations
 
@@ -105,7 +104,8 @@ def block_gain(spec, design, corner, code, rl, re, devices):
     gm_in = design.units_input * devices.gm(corner, design.nx_input, ic_in_unit, lv.vce_input_v)
     alpha_in = _alpha(devices.beta_iso(corner, design.nx_input, ic_in_unit, lv.vce_input_v))
     gm_eff = degenerated_gm(re / alpha_in, 1 / gm_in)
-    eta = switch_efficiency(design.lo_peak_v, devices.temp_c(corner))
+    eta = devices.pair_efficiency(corner, design.nx_quad, design.units_quad, lv.i_out_a,
+                                  lv.vce_quad_min_v, design.lo_peak_v)
     loads = []
     for v_out, steered in ((lv.v_outp_v, code > 0), (lv.v_outn_v, code < 0)):
         conductance = 1 / rl + 1 / design.sense_ohm
@@ -207,11 +207,14 @@ def stack_points(spec):
     codes = (-spec["dac.codes"], 0, spec["dac.codes"])
     vdds = (spec["supply.vdd_v"], spec["supply.stress_vdd_v"])
     n = spec["bias.stack_sigmas"]
-    return stack.points(list(spec.corners), codes, vdds, (-n, 0, n))
+    sigmas = (-n, 0, n)
+    return (stack.points(list(spec.corners), codes, vdds, sigmas)
+            + stack.points(list(spec.crossings), codes, vdds, sigmas, crossing=True))
 
 
 def size(spec, devices):
-    """Size gilbert_core and the figures its bias cells take, at every locked corner."""
+    """Size gilbert_core and the figures its bias cells take, at every locked corner; the
+    stack holds at the spec's crossings too."""
     tt = tt_corner(spec.corners)
     units = spec["core.units_per_device"]
     if units * 2 != len(INPUT_UNITS) or units * 4 != len(QUAD_UNITS):
@@ -243,10 +246,11 @@ def size(spec, devices):
     for _ in range(PASSES):
         re = solve_re(spec, design, rl, devices, tt, spec["core.re_w_um"])
         resistors = {c: (devices.resistance(c, rl.w_um, rl.l_um),
-                         devices.resistance(c, re.w_um, re.l_um)) for c in spec.corners}
+                         devices.resistance(c, re.w_um, re.l_um))
+                     for c in list(spec.corners) + list(spec.crossings)}
         design = solve_bias(design, listed, resistors, devices)
 
-    gains = least_gains(spec, design, resistors, devices)
+    gains = least_gains(spec, design, {c: resistors[c] for c in spec.corners}, devices)
     if not gains_met(spec, gains, tt):
         raise SizerError("the gain targets are missed after the bias moved: %s" % gains)
     levels = stack.evaluate(design, listed, resistors, devices)
@@ -262,7 +266,9 @@ def legs(sized, devices):
     """Leg currents and mirror ratios that bias_gen, the DAC and the CMFB will provide."""
     spec, d = sized.spec, sized.design
     ref = spec["bias.reference_ua"] * 1e-6
-    at_vdd = [lv for lv in sized.levels if lv.point.vdd_v == spec["supply.vdd_v"]]
+    # The CMFB must hold the stack at the crossings too; the supply is a locked corner's figure.
+    locked = [lv for lv in sized.levels if not lv.point.crossing]
+    at_vdd = [lv for lv in locked if lv.point.vdd_v == spec["supply.vdd_v"]]
     tails = [lv.i_tail_a for lv in sized.levels]
     fixed = spec["bias.tail_fixed_share"] * min(tails)
     follower = spec["bias.follower_ua"] * 1e-6
@@ -312,7 +318,8 @@ def report(sized):
         % (rl_tt, tt, s.rl.w_um, s.rl.l_um, s.rl.nominal_ohm, d.load_drop_v, s.i_tail_a * 1e3),
         "RE %.1f ohm at %s (w %g um, l %g um; kit formula %.1f ohm): the longest l with G >= "
         "%.1f dB at %s and >= %.1f dB at every corner; G = eta (2/pi) alpha_q RL,eff / "
-        "(RE/alpha_in + dVBE/dIc) - wire loss, RL,eff = RL || R_sense || r_o,DAC"
+        "(RE/alpha_in + dVBE/dIc) - wire loss, RL,eff = RL || R_sense || r_o,DAC, eta of the "
+        "quad pair from the table's dVBE/dIc (the RF current divides by the two devices)"
         % (re_tt, tt, s.re.w_um, s.re.l_um, s.re.nominal_ohm, spec["gain.target_tt_db"], tt,
            spec.gain_min_db + spec["gain.over_limit_db"]),
         "VB_LO %.2f V, VB_RF %.2f V: the 10 mV pair with the greatest least stack margin"
@@ -328,7 +335,8 @@ def report(sized):
         "%.1f to the %.0f uA reference" % (legs["tail"]["fixed_ma"], spec["bias.tail_fixed_share"],
                                            legs["tail"]["least_ma"], legs["tail"]["most_ma"],
                                            legs["tail"]["ratio"], legs["reference_ua"]),
-        "CMFB share of the tail %.3f to %.3f mA: tail - fixed part, over every stack point"
+        "CMFB share of the tail %.3f to %.3f mA: tail - fixed part, over every stack point and "
+        "crossing"
         % (legs["cmfb"]["least_ma"], legs["cmfb"]["most_ma"]),
         "DAC unit %.2f uA, full scale %.1f uA, ratio %.3f to the reference; sg13_hv_pmos W %.1f "
         "um at L %g um for gm/ID %g /V" % (legs["dac"]["unit_ua"], legs["dac"]["full_scale_ua"],
@@ -369,7 +377,8 @@ def record_data(sized):
         "cell": "gilbert_core",
         "kit": sizing.KIT,
         "bias": {"vdd_v": s.spec["supply.vdd_v"], "i_tail_ma": s.i_tail_a * 1e3,
-                 "vb_lo_v": d.vb_lo_v, "vb_rf_v": d.vb_rf_v},
+                 "vb_lo_v": d.vb_lo_v, "vb_rf_v": d.vb_rf_v,
+                 "lo_peak_v": s.spec["signals.lo_peak_v"]},
         "targets": {"rl_ohm": round(rl.nominal_ohm, 1), "re_ohm": round(re.nominal_ohm, 1),
                     "c_load_pf": s.spec["core.c_load_pf"]},
         "devices": {
@@ -392,6 +401,14 @@ def _rppd(res, target, names):
         out["target"] = target
     out["instances"] = names
     return out
+
+
+def bench_params(sized):
+    """The .param values of the bias of every bench deck of gilbert_core."""
+    d, spec = sized.design, sized.spec
+    return {"vb_lo": repr(float(d.vb_lo_v)), "vb_rf": repr(float(d.vb_rf_v)),
+            "i_tail": repr(float(spec["core.tail_ma"])) + "m",
+            "a_lo": repr(float(spec["signals.lo_peak_v"]))}
 
 
 def provenance(spec_path):

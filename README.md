@@ -38,16 +38,18 @@ fails on any property error: `make lvs-kit` runs it on every cell (design review
     lean-bias tables --device npn13G2 --corners tt,ss,ff   # also sg13_hv_nmos, sg13_hv_pmos, rppd
     lean-bias size mixer --spec specs/rx_mixer_2g4.yaml     # sizing record, legs and schematic
     lean-bias size mixer --check                            # exit 1 when a committed one differs
-    lean-bias predict gilbert_core [--against VALUES_CSV]   # hand analysis at the locked corners
+    lean-bias predict gilbert_core [--against VALUES_CSV ...] [--extracted NETLIST]
+                                                            # hand analysis at the locked corners
     lean-bias explain mixer                                 # each prediction beside simulation
     lean-bias schematic gilbert_core --check                # schematic against the sizing record
     python -m lean_bias.checks.balance                      # P/N wiring balance on signoff's extraction
 
 The tables are ngspice sweeps at the temperature and grades of each locked corner, written to
-build/tables (DEVICE_PROCESS.npz, and a PNG a device). The hand analysis (lean_bias/analysis)
-reads them. The analysis note gives every figure with its test or run. `size mixer` evaluates
-the output stack at 108 points and refuses a sizing that misses one; the sizing note has its
-method and figures. `explain mixer` needs the report of the last `make signoff` and draws
+build/tables (DEVICE_PROCESS.npz, and a PNG a device), and at each crossing of the spec
+(DEVICE_NAME.npz). The hand analysis (lean_bias/analysis) reads them. The analysis note gives
+every figure with its test or run. `size mixer` evaluates the output stack at 252 points,
+crossings included, and refuses a sizing that misses one; the sizing note has its method and
+figures. `explain mixer` needs the report of the last `make signoff` and draws
 build/explain/gain.png.
 
 ## Layout of the repository
@@ -76,14 +78,15 @@ build/explain/gain.png.
 
 Conversion gain of gilbert_core alone (bench-side 2 mA tail, LO 0.316 V peak at 2.400 GHz,
 RF 1 mV peak at 2.401 GHz, IF 1 MHz), after extraction with parasitics = "rc", from
-`signoff run signoff/rx_mixer.toml` in the clean-clone CI run of 2026-12-21 for this landing
-(build/signoff/rx_mixer/spec/values.csv), beside the hand prediction of `make predict`:
+`signoff run signoff/rx_mixer.toml` on the re-sized core, 2026-12-21
+(build/signoff/rx_mixer/spec/values.csv), beside the hand prediction of `make predict` with the
+extracted wiring:
 
 | corner | gain_db | hand prediction | limit of the project row core_gain (stretch) |
 |---|---|---|---|
-| tt | 7.757 dB | 8.091 dB | >= 6 dB |
-| ss_hot | 7.548 dB | 7.951 dB | >= 6 dB |
-| ff_cold | 7.985 dB | 8.262 dB | >= 6 dB |
+| tt | 7.869 dB | 7.853 dB | >= 6 dB |
+| ss_hot | 7.659 dB | 7.684 dB | >= 6 dB |
+| ff_cold | 8.096 dB | 8.034 dB | >= 6 dB |
 
 The sizing note has the sizer's method, the stack's margins and the leg figures. The cell
 report (gilbert_core) has its sizes, checks and the wire-resistance stand-in. The analysis note

@@ -24,9 +24,9 @@ core, with no MOS and its 166 wire resistors, is below it.
 
 ## Tables
 
-`make build` runs `lean-bias tables` once a device, each at tt, ss and ff, on 8 workers; one
-ngspice process a run, one thread each. Clean-clone CI run of 2026-12-21 (tables and hand
-analysis), as `lean-bias tables` printed them:
+`make build` runs `lean-bias tables` once a device, each at tt, ss, ff and the spec's four
+crossings, on 8 workers; one ngspice process a run, one thread each. Clean-clone CI run of
+2026-12-21 (tables and hand analysis, before the crossings), as `lean-bias tables` printed them:
 
 | device | runs | points | wall |
 |---|---|---|---|
@@ -38,6 +38,11 @@ analysis), as `lean-bias tables` printed them:
 Each npn13G2 op starts cold, so a point there costs about 3 ms of one core against about 0.05 ms
 for a step of a MOS DC sweep.
 
+The crossings add 32 runs for each MOS device, 12 for npn13G2 and 4 for rppd. On 2 workers (run
+of 2026-12-21) the crossings of sg13_hv_nmos, sg13_hv_pmos and rppd took 28.1 s, and npn13G2 at
+its three corners and four crossings 58.7 s. The whole build has not been timed on 8 workers
+since.
+
 ## Runs of this landing
 
 | run | netlist | points | ms a point | core-seconds |
@@ -46,12 +51,12 @@ for a step of a MOS DC sweep.
 | signoff: core_balance, tt, ss_hot, ff_cold | same, two copies of the core a deck | 3 x 51 008 | about 0.49, an estimate: twice the one-core figure | about 75 |
 | signoff: faults, fixed_track_order (a copy: layout, lvs and pex, balance check; and the clean copy) | no simulation | | | 6 s wall |
 | studies/balance/run.py (by hand, not in CI) | signoff's extracted core_balance deck at tt (one-core form), six variants | 6 x 51 008 | | 12 s wall on 6 workers |
-| make build: the device tables | one device a run | see "Tables" | | 14.3 s wall on 8 workers |
+| make build: the device tables | one device a run | see "Tables" | | 14.3 s wall on 8 workers, before the crossings |
 | pytest: tests/test_predict.py, self-mixing at -30 and -10 dBc | gilbert_core schematic, two cores a deck | 2 x about 3 100 (61 ns at 20 ps) | | about 4 (2 runs in parallel) |
 | pytest: tests/test_tables.py, second simulations | one transistor a deck | 5 .op runs | | under 1 |
 | pytest: studies/review4/run.sh (4 decks) | gilbert_core schematic | case 2 transient 51 008, .op/.ac, two 1 ns runs of 12 us | | about 50 (wall) |
 | pytest: studies/wire_r/run.py | gilbert_core schematic, plain and with wire R | 2 x 51 008 | | about 24 (wall, 2 runs in parallel) |
-| make build: `size mixer --check` | none (table lookups, 108 stack points a pass) | | | about 12 (one core) |
+| make build: `size mixer --check` | none (table lookups, 252 stack points a pass) | | | about 12 (one core) |
 | make explain and pytest: tests/test_explain.py, tests/test_stack.py | gilbert_core schematic, .op | 3 + 2 .op runs | | under 2 |
 | pytest: tests/test_size_mixer.py | none (three sizer runs) | | | about 45 |
 

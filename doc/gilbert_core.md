@@ -12,7 +12,7 @@ mixer` (the sizing note).
 | Q3..Q6 | npn13G2 | each two units of Nx = 1, le 0.9 um | 0.5 mA a device at balance |
 | Q1, Q2 | npn13G2 | each two units of Nx = 2 | 1.0 mA a device at balance |
 | RL1, RL2 | rppd | w 2.0 um, l 6.71 um, b 0 | 904.7 ohm |
-| RE1, RE2 | rppd | w 4.0 um, l 2.615 um, b 0 | 187.2 ohm |
+| RE1, RE2 | rppd | w 4.0 um, l 2.57 um, b 0 | 184.3 ohm |
 | C1, C2 | cap_cmim | 25.77 x 25.77 um | 1.000 pF |
 | dummies | npn13G2 Nx = 1 (6), rppd (4) | as their rows | C, B, E and both rppd ends on VSS |
 
@@ -67,27 +67,29 @@ carry capacitance only (pending row extraction:gilbert_core:wire_r).
 ## Conversion gain
 
 Conditions: bench-side 2.0 mA tail; LO 0.316 V peak differential at 2.400 GHz on VB_LO
-(2.37 V); RF 1 mV peak EMF at 2.401 GHz through 50 ohm in total on VB_RF (1.69 V); IF 1 MHz
-over one whole IF period after 20 ns; 20 ps maximum step (benches/core_gain.sp).
+(2.35 V); RF 1 mV peak EMF at 2.401 GHz through 50 ohm in total on VB_RF (1.69 V); IF 1 MHz
+over one whole IF period after 20 ns; 20 ps maximum step (benches/core_gain.sp, whose bias
+lines `lean-bias size mixer` writes).
 
-| corner | extracted, "rc" | before the balance repair, "rc" | schematic | hand prediction | first cut, "rc" | first cut, "c" | project row core_gain (stretch) |
-|---|---|---|---|---|---|---|---|
-| tt | 7.757 dB | 7.752 dB | 7.962 dB | 8.091 dB | 6.967 dB | 7.163 dB | >= 6 dB |
-| ss_hot | 7.548 dB | 7.544 dB | | 7.951 dB | 6.759 dB | 6.937 dB | >= 6 dB |
-| ff_cold | 7.985 dB | 7.975 dB | | 8.262 dB | 7.191 dB | 7.411 dB | >= 6 dB |
+| corner | extracted, "rc" | schematic | hand, schematic | hand, extracted wiring | before the re-sizing, "rc" | first cut, "rc" | first cut, "c" | project row core_gain (stretch) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7.869 dB | 8.078 dB | 8.089 dB | 7.853 dB | 7.757 dB | 6.967 dB | 7.163 dB | >= 6 dB |
+| ss_hot | 7.659 dB | 7.856 dB | 7.890 dB | 7.684 dB | 7.548 dB | 6.759 dB | 6.937 dB | >= 6 dB |
+| ff_cold | 8.096 dB | 8.320 dB | 8.308 dB | 8.034 dB | 7.985 dB | 7.191 dB | 7.411 dB | >= 6 dB |
 
-- "rc": `signoff run signoff/rx_mixer.toml` on the sizer's record with the mirrored routes,
-  clean-clone CI run of 2026-12-21 (build/signoff/rx_mixer/spec/values.csv). The balance
-  repair moves the gain by +0.005, +0.004 and +0.010 dB (tt, ss_hot, ff_cold).
-- Before the balance repair: the same command on the sized core with the first routing, the
-  clean-clone CI run of the sizer's landing.
-- Schematic: `signoff sim signoff/rx_mixer.toml core_gain --corner tt --schematic`, same day.
-- Hand prediction: `lean-bias predict gilbert_core` from the device tables (the analysis note,
-  section "gilbert_core at its own operating point"). `make predict` and `make explain` hold it
-  within 1 dB of the "rc" figures at each corner.
+- "rc": `signoff run signoff/rx_mixer.toml` on the re-sized record (RE 184.1 ohm, VB_LO
+  2.35 V), 2026-12-21 (build/signoff/rx_mixer/spec/values.csv).
+- Schematic: the core_gain deck on the schematic netlist at each corner, from the LO sweep of
+  studies/switching/run.py (LO 0.316 V), same day.
+- Hand: `lean-bias predict gilbert_core --extracted` (the analysis note, sections "Switching of
+  the quad pair", "Extracted wiring" and "gilbert_core at its own operating point"). `make
+  predict` and `make explain` hold the schematic prediction within 1 dB and the one with the
+  extracted wiring within 0.2 dB of the "rc" figures at each corner.
+- Before the re-sizing: the sized core with mirrored routes (RE 187.0 ohm, VB_LO 2.37 V), the
+  clean-clone CI run of the balance landing. The balance repair had moved the gain by +0.005,
+  +0.004 and +0.010 dB.
 - First cut (RE 208 ohm, RL 900 ohm, VB_LO 2.4 V, VB_RF 1.7 V): the clean-clone CI runs of the
-  first landing ("c") and of the tables landing ("rc"). The sizer's shorter RE adds 0.79 dB at
-  tt.
+  first landing ("c") and of the tables landing ("rc").
 
 ## P/N balance (design review R17, R18)
 
@@ -171,7 +173,7 @@ TAIL path against a hand calculation of 7.235 ohm.
 | TAIL | RE1 bottom | RE2 bottom | 7.24 |
 | VDD | RL1 top | RL2 top | 7.12 |
 
-- The emitter path IEP is 9.88 ohm against RE 187 ohm (5.3 %).
+- The emitter path IEP is 9.88 ohm against RE 184 ohm (5.4 %).
 - IEP and IEN differ by 1.5 ohm because each emitter leaves its device on the device's right
   side.
 - `.venv/bin/python studies/wire_r/run.py` puts half of each net's worst path in series with

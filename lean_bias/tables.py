@@ -445,15 +445,20 @@ class NpnTable(_Table):
         value = float(curve(math.log(ic)))
         return math.exp(value) if positive else value
 
-    def at(self, figure, nx, ic, vce):
-        """A figure at Nx, collector current (A) and V_CE (V)."""
-        self._figure(figure, NPN_FIGURES)
-        n = self._row(nx)
+    def _bracket(self, vce):
+        """Index k of the two V_CE rows k and k + 1 around vce."""
         vces = self.arrays["vce"]
         if not vces[0] <= vce <= vces[-1]:
             raise TableError("%s: VCE %g V is outside %g..%g V" % (self.path, vce, vces[0],
                                                                   vces[-1]))
-        k = min(int(np.searchsorted(vces, vce, side="right")) - 1, len(vces) - 2)
+        return min(int(np.searchsorted(vces, vce, side="right")) - 1, len(vces) - 2)
+
+    def at(self, figure, nx, ic, vce):
+        """A figure at Nx, collector current (A) and V_CE (V)."""
+        self._figure(figure, NPN_FIGURES)
+        n = self._row(nx)
+        k = self._bracket(vce)
+        vces = self.arrays["vce"]
         low = self._along_ic(figure, n, k, ic)
         high = self._along_ic(figure, n, k + 1, ic)
         share = (vce - vces[k]) / (vces[k + 1] - vces[k])
@@ -462,11 +467,7 @@ class NpnTable(_Table):
     def ic_range(self, nx, vce):
         """(lowest, highest) collector current the table holds at Nx and V_CE, in A."""
         n = self._row(nx)
-        vces = self.arrays["vce"]
-        if not vces[0] <= vce <= vces[-1]:
-            raise TableError("%s: VCE %g V is outside %g..%g V" % (self.path, vce, vces[0],
-                                                                  vces[-1]))
-        k = min(int(np.searchsorted(vces, vce, side="right")) - 1, len(vces) - 2)
+        k = self._bracket(vce)
         lows, highs = [], []
         for row in (k, k + 1):
             count = int(self.arrays["valid"][n, row])

@@ -1,9 +1,8 @@
 import math
 from dataclasses import dataclass
 
-import numpy
-
-from ..checks.balance import BalanceError, net_of, parse_netlist, parse_value, wiring_capacitance
+from ..checks.balance import (BalanceError, net_of, parse_netlist, parse_value,
+                              resistance_between, wiring_capacitance)
 
 EXTRACTED = "build/signoff/rx_mixer/netlists/gilbert_core.spice"
 
@@ -46,46 +45,22 @@ def resistance(netlist, first, second, rppd_ohm):
 
     rppd_ohm(w_um, l_um) gives a body's value; the cap and npn13G2 lines carry no DC path.
     """
-    edges = []
-    for name, a, b, ohm in netlist.resistors:
-        if ohm <= 0:
-            raise WiringError("%s: %s has %g ohm" % (netlist.path, name, ohm))
-        edges.append((a, b, ohm))
+    edges = list(netlist.resistors)
     for device in netlist.devices:
         if device.model.lower() != "rppd":
             continue
         w_m, l_m = (parse_value(device.params.get(key, "")) for key in ("w", "l"))
         if not w_m or not l_m or w_m <= 0 or l_m <= 0:
             raise WiringError("%s: %s has no readable w and l" % (netlist.path, device.name))
-        w_um, l_um = w_m * 1e6, l_m * 1e6
-        edges.append((device.nodes[0], device.nodes[1], float(rppd_ohm(w_um, l_um))))
-
-    # nodes that reach the second node
-    neighbours = {}
-    for a, b, ohm in edges:
-        if a != b:
-            neighbours.setdefault(a, []).append((b, 1.0 / ohm))
-            neighbours.setdefault(b, []).append((a, 1.0 / ohm))
-    reached, queue = {second}, [second]
-    while queue:
-        for other, _ in neighbours.get(queue.pop(), []):
-            if other not in reached:
-                reached.add(other)
-                queue.append(other)
-    if first not in reached:
+        edges.append((device.name, device.nodes[0], device.nodes[1],
+                      float(rppd_ohm(w_m * 1e6, l_m * 1e6))))
+    try:
+        ohm = resistance_between(edges, first, second, netlist.path)
+    except BalanceError as exc:
+        raise WiringError(str(exc)) from None
+    if math.isinf(ohm):
         raise WiringError("%s: no resistive path from %s to %s" % (netlist.path, first, second))
-
-    # nodal analysis, 1 A into the first node
-    index = {name: i for i, name in enumerate(sorted(reached - {second}))}
-    matrix = numpy.zeros((len(index), len(index)))
-    for a in index:
-        for b, siemens in neighbours[a]:
-            matrix[index[a], index[a]] += siemens
-            if b != second:
-                matrix[index[a], index[b]] -= siemens
-    current = numpy.zeros(len(index))
-    current[index[first]] = 1.0
-    return float(numpy.linalg.solve(matrix, current)[index[first]])
+    return ohm
 
 
 def check_sizes(netlist, sizes):

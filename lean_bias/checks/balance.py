@@ -172,18 +172,25 @@ def differential_coupling(netlist, lo, into):
 
 
 def return_resistance(netlist, node, port):
+    net = net_of(port)
+    edges = [(name, a, b, ohm) for name, a, b, ohm in netlist.resistors
+             if net_of(a) == net and net_of(b) == net]
+    return resistance_between(edges, node, port, "%s: net %s" % (netlist.path, net))
+
+
+def resistance_between(edges, node, port, where):
+    """Ohm from node to port through edges (name, a, b, ohm); inf where no path joins them."""
     if node == port:
         return 0.0
 
-    # resistor graph of the ground net
-    net = net_of(port)
+    # resistor graph
     neighbours = {}
-    for name, a, b, ohm in netlist.resistors:
-        if net_of(a) != net or net_of(b) != net or a == b:
+    for name, a, b, ohm in edges:
+        if a == b:
             continue
         if ohm <= 0:
-            raise BalanceError("%s: %s has %g ohm; nodal analysis needs a positive value" % (
-                netlist.path, name, ohm))
+            raise BalanceError("%s: %s has %g ohm; nodal analysis needs a positive value"
+                               % (where, name, ohm))
         neighbours.setdefault(a, []).append((b, 1 / ohm))
         neighbours.setdefault(b, []).append((a, 1 / ohm))
 
@@ -210,7 +217,7 @@ def return_resistance(netlist, node, port):
     try:
         return float(numpy.linalg.solve(conductance, current)[index[node]])
     except numpy.linalg.LinAlgError as exc:
-        raise BalanceError("%s: nodal analysis of net %s failed: %s" % (netlist.path, net, exc))
+        raise BalanceError("%s: nodal analysis failed: %s" % (where, exc))
 
 
 def cap_bottoms(netlist):

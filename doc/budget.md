@@ -18,30 +18,31 @@ gilbert_core at tt, on the deck and netlist that signoff wrote for core_gain:
 | clean-clone CI run of 2026-12-21 (tables and hand analysis), `make budget`, "rc" | 10 008 | 4.69 | 0.469 |
 | clean-clone CI run of 2026-12-21 (size mixer), `make budget`, "rc", sized core | 10 008 | 3.36 | 0.336 |
 | clean-clone CI run of 2026-12-21 (mirrored routes), `make budget`, "rc", 166 wire resistors | 10 008 | 2.43 | 0.243 |
+| clean-clone CI run of 2026-12-21 (sizer accuracy), `make budget`, "rc", re-sized core | 10 008 | 7.63 | 0.762 |
+| same command, two runs in the work tree after it, nothing else running | 10 008 | 6.05, 5.04 | 0.604, 0.504 |
 
 The plan's figure for an extracted netlist is 0.77 to 2.57 ms a point (design review R1); this
-core, with no MOS and its 166 wire resistors, is below it.
+core, with no MOS and its 166 wire resistors, is below it. The figure doubled with the re-sized
+core (RE 184.1 ohm, VB_LO 2.35 V) on the same routes, and the spec group of signoff went from
+35 s to 77 s with it. Part of it is the bias: the same deck and netlist with VB_LO at 2.37 V
+gave 0.447 ms a point against 0.647 ms at 2.35 V (one run each in the work tree), since the quad
+runs 20 mV nearer saturation at the LO peak. The rest we have not traced.
 
 ## Tables
 
 `make build` runs `lean-bias tables` once a device, each at tt, ss, ff and the spec's four
 crossings, on 8 workers; one ngspice process a run, one thread each. Clean-clone CI run of
-2026-12-21 (tables and hand analysis, before the crossings), as `lean-bias tables` printed them:
+2026-12-21 (sizer accuracy), as `lean-bias tables` printed them:
 
 | device | runs | points | wall |
 |---|---|---|---|
-| sg13_hv_nmos | 24 (8 lengths x 3 corners) | 524 304 (DC sweep points) | 3.5 s |
-| sg13_hv_pmos | 24 | 524 304 | 3.0 s |
-| npn13G2 | 9 (Nx 1, 2, 4 x 3 corners) | 19 692 (9 846 .op and as many .ac) | 7.7 s |
-| rppd | 3 | 3 (.op of 25 resistors each) | 0.1 s |
+| sg13_hv_nmos | 56 (8 lengths x 7 corners and crossings) | 1 223 376 (DC sweep points) | 8.6 s |
+| sg13_hv_pmos | 56 | 1 223 376 | 9.4 s |
+| npn13G2 | 21 (Nx 1, 2, 4 x 7) | 45 896 (22 948 .op and as many .ac) | 18.5 s |
+| rppd | 7 | 7 (.op of 25 resistors each) | 0.1 s |
 
 Each npn13G2 op starts cold, so a point there costs about 3 ms of one core against about 0.05 ms
-for a step of a MOS DC sweep.
-
-The crossings add 32 runs for each MOS device, 12 for npn13G2 and 4 for rppd. On 2 workers (run
-of 2026-12-21) the crossings of sg13_hv_nmos, sg13_hv_pmos and rppd took 28.1 s, and npn13G2 at
-its three corners and four crossings 58.7 s. The whole build has not been timed on 8 workers
-since.
+for a step of a MOS DC sweep. Before the crossings the four took 3.5, 3.0, 7.7 and 0.1 s.
 
 ## Runs of this landing
 
@@ -51,7 +52,10 @@ since.
 | signoff: core_balance, tt, ss_hot, ff_cold | same, two copies of the core a deck | 3 x 51 008 | about 0.49, an estimate: twice the one-core figure | about 75 |
 | signoff: faults, fixed_track_order (a copy: layout, lvs and pex, balance check; and the clean copy) | no simulation | | | 6 s wall |
 | studies/balance/run.py (by hand, not in CI) | signoff's extracted core_balance deck at tt (one-core form), six variants | 6 x 51 008 | | 12 s wall on 6 workers |
-| make build: the device tables | one device a run | see "Tables" | | 14.3 s wall on 8 workers, before the crossings |
+| make build: the device tables | one device a run | see "Tables" | | 36.6 s wall on 8 workers |
+| studies/switching/run.py (by hand, not in CI) | gilbert_core schematic, core_gain deck | 90 x 51 008 | | about 20 min wall on 7 workers |
+| studies/wiring/run.py (by hand, not in CI) | schematic and signoff's rc netlist, four variants | 12 x 51 008 | | about 2 min wall on 4 workers |
+| pytest: tests/test_switching.py, one quad pair | two pairs of npn13G2 units, ideal sources | about 204 000 (1.02 us at 5 ps) | | about 14 (one core) |
 | pytest: tests/test_predict.py, self-mixing at -30 and -10 dBc | gilbert_core schematic, two cores a deck | 2 x about 3 100 (61 ns at 20 ps) | | about 4 (2 runs in parallel) |
 | pytest: tests/test_tables.py, second simulations | one transistor a deck | 5 .op runs | | under 1 |
 | pytest: studies/review4/run.sh (4 decks) | gilbert_core schematic | case 2 transient 51 008, .op/.ac, two 1 ns runs of 12 us | | about 50 (wall) |
@@ -72,5 +76,6 @@ ngspice in one signoff run: about 112 core-seconds of the 80 core-minutes the pl
 | size mixer and explain (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 229 s | 290 passed, 3 xfailed (listed misses) in 127 s | SIGNOFF OPEN, spec 22 s, drc 6 s |
 | mirrored routes and the balance check (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 180 s | 313 passed, 3 xfailed (listed misses) in 99 s | SIGNOFF OPEN, spec 20 s, drc 5 s, faults 6 s |
 | the same with the two-core core_balance deck (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 194 s | 313 passed, 3 xfailed (listed misses) in 99 s | SIGNOFF OPEN, spec 35 s, drc 6 s, faults 7 s |
+| sizer accuracy: quad pair, extracted wiring, crossings, written bench bias (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 426 s | 370 passed, 3 xfailed (listed misses) in 219 s | SIGNOFF OPEN, spec 77 s, drc 11 s, faults 17 s |
 
 The plan's bound: 30 min on 8 cores, 60 min on 2 cores.

@@ -78,13 +78,14 @@ def _predict(args: argparse.Namespace) -> int:
     record = sizing.load(Path(args.root) / "sizing" / f"{args.cell}.yaml")
     a_lo = core.bench_lo(args.bench)
     corners = list(kit.corners(args.limits))
-    predictions = {"schematic": {c: core.operating_point(record, c, a_lo, args.tables, args.limits)
-                            for c in corners}}
+    predictions = {"schematic": {c: core.operating_point(record, c, a_lo, args.tables,
+                                                         args.limits) for c in corners}}
     if args.extracted:
         netlist = wiring.read(args.extracted)
         f_rf = core.bench_param(args.bench, "f_rf")
-        predictions["extracted"] = {c: core.operating_point(record, c, a_lo, args.tables, args.limits,
-                                                       netlist, f_rf) for c in corners}
+        predictions["extracted"] = {c: core.operating_point(record, c, a_lo, args.tables,
+                                                            args.limits, netlist, f_rf)
+                                    for c in corners}
     for name, points in predictions.items():
         print("%s:" % name)
         print("%-8s %7s %7s %8s %8s %8s %8s %8s %7s %8s %7s"

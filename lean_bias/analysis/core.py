@@ -102,8 +102,9 @@ def operating_point(record, corner, a_lo_v, table_dir="build/tables", limits=kit
     if extracted is not None:
         if not f_rf_hz or f_rf_hz <= 0:
             raise PredictionError("the extracted prediction needs the RF frequency")
-        wiring.check_sizes(extracted, [(record.groups[g].size["w_um"], record.groups[g].size["l_um"])
-                                       for g in ("re", "rl")])
+        wiring.check_sizes(extracted, [(record.groups[group].size["w_um"],
+                                        record.groups[group].size["l_um"])
+                                       for group in ("re", "rl")])
         wires = wiring.at_corner(extracted, rppd.resistance, re, rl)
         rl, re, c_qe, f_rf = wires.rl_ohm, wires.re_ohm, wires.c_qe_f, f_rf_hz
         z_e = wiring.emitter_impedance(re, wires.c_ie_f, f_rf)

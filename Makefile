@@ -2,7 +2,8 @@
 #
 #   make install   Python venv (.venv) with the package and its test tools
 #   make build     every layout, netlist, device table and bench input from source into build/;
-#                  the committed sizing records and schematic must be what `size mixer` writes
+#                  the committed sizing records and schematics must be what `size mixer` and
+#                  `size bias` write
 #   make lvs-kit   the kit's KLayout LVS on every cell (design review R2)
 #   make test      pytest
 #   make signoff   signoff run signoff/rx_mixer.toml (only SIGNOFF PASS is signed off)
@@ -27,6 +28,8 @@ export PDK_ROOT PYTHON_EXE
 export PDK := ihp-sg13g2
 
 CELLS := gilbert_core
+# Cells with a schematic and no layout yet
+SCHEMATIC_CELLS := $(CELLS) bias_gen
 TABLE_DEVICES := sg13_hv_nmos sg13_hv_pmos npn13G2 rppd
 TABLE_SOURCES := lean_bias/tables.py lean_bias/kit.py lean_bias/ngspice.py lean_bias/benches.py \
     lean_bias/spec.py signoff/rx_mixer.limits.toml specs/rx_mixer_2g4.yaml
@@ -54,7 +57,7 @@ build: install schematics netlists layouts tables sizes
 schematics: install
 	for c in $(CELLS); do $(VENV)/bin/lean-bias schematic $$c --check; done
 
-netlists: $(foreach c,$(CELLS),build/netlist/$(c).spice build/netlist/$(c).cdl)
+netlists: $(foreach c,$(SCHEMATIC_CELLS),build/netlist/$(c).spice build/netlist/$(c).cdl)
 
 # xschem writes the netlist even when it exits non-zero (10 for a pin direction that differs
 # between the .sch and the .sym), so the file is removed then: a later make must not take it.
@@ -87,6 +90,8 @@ build/tables/%_tt.npz: $(TABLE_SOURCES) $(VENV)/.installed
 
 sizes: tables
 	$(VENV)/bin/lean-bias size mixer --spec specs/rx_mixer_2g4.yaml --check
+	$(VENV)/bin/lean-bias size bias --spec specs/rx_mixer_2g4.yaml --legs tail,dac,cmfb \
+	    --ripple 1MHz --check
 
 lvs-kit: build
 	for c in $(CELLS); do \

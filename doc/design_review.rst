@@ -1,12 +1,13 @@
 Design review of lean-bias
 ==========================
 
-The findings R1..R24 of the design reviews of the plan (the architecture document) and of the
+The findings R1..R31 of the design reviews of the plan (the architecture document) and of the
 first landing, with the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. R11..R16 came from the second review of the plan (issue 4) and the
-points found in its runs; R17..R24 from the review of the first landing and of the changed
-plan. Severity: high where the block would miss a binding row or be damaged unseen, medium
-where a figure or a check would be wrong, low for bookkeeping.
+points found in its runs; R17..R25 from the review of the first landing and of the changed
+plan, and R26..R31 from its third turn (bias distribution, DAC, CMFB, order of work).
+Severity: high where the block would miss a binding row or be damaged unseen, medium where a
+figure or a check would be wrong, low for bookkeeping.
 
 "Covered" means that the named test or run exists on main and passes, or is a listed miss
 with its figure. "Waits" names the part of the order of work, or the issue, that will cover it.
@@ -208,6 +209,70 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
        from its corner
      - none yet
      - waits: psrr and dac benches (order of work 5, 6)
+   * - R25 SI pin formula
+     - a self-mixing or mismatch offset leaves V_CM in place, and the DAC form then reads
+       SI / (1 + SI), the miss at -10 dBc
+     - medium
+     - SI = DeltaV_d / (2 (V_VDD - V_CM) + RL abs(I_DAC)), I_DAC from the code and zero for
+       self-mixing (the architecture document, section 3)
+     - the -10 and -30 dBc cases against the schematic's device currents, both forms printed;
+       an injected and a redistributed hand case in the estimator's tests
+     - waits: the dac cell (its own issue) brings the estimator repair; listed as
+       miss:analysis:si_minus_10dbc (12.3 % against 14.1 % at tt, 1.387 against 1.408 % at
+       -30 dBc)
+   * - R26 DAC gate line plate
+     - ff_cold, code +15, gate line on the Metal5 bottom plate of a 40 pF cap: about 211 fF to
+       the substrate, PSRR 38.9 dB (40.1 dB at tt); on the top plate 57.7 dB
+     - high
+     - VDD on the bottom plate and the gate line on the top plate; the gate line's capacitance
+       to VSS a budget term, below 45 fF for the dac leg
+     - the bias bench's dac-leg supply row on extracted bias_gen, with the gate line's
+       capacitance to VSS read from the rc netlist
+     - partly: the bias_gen record from ``lean-bias size bias`` places the plates so, and the
+       sizer budgets 45 fF of gate line to VSS in the dac-leg cap; the bias bench waits for
+       the bias_gen layout
+   * - R27 filter-cap faults
+     - with the dac cap open spec:psrr stays at 42.4 to 54.0 dB; spec:psrr_mc would need about
+       1.8 mA/V of tail ripple at 3 mV of quad offset, against about 1 %/V from an unfiltered mirror
+     - medium
+     - the bias bench prints each leg's supply transfer at 1 MHz on bias_gen, project rows hold
+       it to the sizer's budget, and the two faults fail those rows
+     - open_filter_cap and open_tail_filter_cap on the leg rows
+     - waits: both faults wait for the bias_gen layout; spec:psrr and spec:psrr_mc are listed
+       misses with these figures
+   * - R28 CMFB pair
+     - T = G x 449 ohm: 40 dB needs G >= 0.223 S, 15 to 19 mA at the tables' highest gm/ID; at
+       1.16 mA T is at most 7.9 (18 dB)
+     - high
+     - an error amplifier with a high-impedance output drives a tail sink, its output the
+       dominant pole at or below about 0.46 MHz
+     - the cmfb bench's loop gain and phase margin at every corner and code (loop-break .ac)
+     - waits: cmfb cell
+   * - R29 small filter cap
+     - keeping the pole keeps RC: tau 1.99 us at tt reaches 20 % in 0.45 us, the tail is at
+       0.51 mA as VDD passes 3.2 V, and the quad sees 1.83 to 1.97 V
+     - high
+     - the pole is kept; about 75 uA of start-up current into each filtered node, or a switch
+       across the filter resistor until the leg settles
+     - the start-up ramp of bias_gen with gilbert_core at three corners
+     - waits: start-up bench (its own issue, not built)
+   * - R30 fault reruns
+     - the reruns of open_tail_filter_cap, open_filter_cap and open_dac_msb add 3 261 operating
+       points to about 4 200 (+78 %): 49 to 71 of the 80 core-minutes at bare-core costs
+     - medium
+     - fault reruns counted in the budget; the filter-cap faults rerun only bias-bench runs
+       (R27); .op and .ac timed on the extracted rx_mixer
+     - the budget document's row for each fault's rerun; CI's printed duration
+     - waits: the faults; the budget document will count each rerun as its fault lands
+   * - R31 RL with the sense pair
+     - tt, code +15: the 2 x 25 kohm sense pair gives DeltaV_d = 0.965 RL I_DAC, and the DAC
+       form reads 11.66 % against 12.00 % from the device currents, alike at every corner
+     - medium
+     - DeltaV_d scaled by k = 1 + RL / R_sense in both forms (the architecture document,
+       section 3)
+     - the dac bench's schematic check against the device currents at codes +15 and -15,
+       within 1 %
+     - waits: dac cell, with the estimator repair of R25
 
 Second review of the plan
 -------------------------

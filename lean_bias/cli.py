@@ -8,9 +8,9 @@ from pathlib import Path
 
 import yaml
 
-from . import benches, explain, kit, sizing, spec, tables, xschem
+from . import benches, explain, kit, schematic, sizing, spec, tables, xschem
 from .analysis import core, stack, wiring
-from .size import mixer
+from .size import bias, mixer
 from .ngspice import NgspiceError
 
 PROG = "lean-bias"
@@ -123,8 +123,10 @@ def _predict(args: argparse.Namespace) -> int:
 
 
 def _size(args: argparse.Namespace) -> int:
+    if args.block == "bias":
+        return _size_bias(args)
     if args.block != "mixer":
-        raise CommandError("size knows mixer only, not %r" % args.block)
+        raise CommandError("size knows mixer and bias, not %r" % args.block)
     root = Path(args.root)
     the_spec = spec.load(root / args.spec, root / args.limits)
     decks = _bench_decks(root)
@@ -167,6 +169,47 @@ def _size(args: argparse.Namespace) -> int:
         print("size mixer: wrote %s%s" % ("the bias of " if rel in decks else "", rel))
     xschem.write(root / sch_rel, record)
     print("size mixer: wrote %s" % sch_rel)
+    return 0
+
+
+def _size_bias(args: argparse.Namespace) -> int:
+    root = Path(args.root)
+    the_spec = spec.load(root / args.spec, root / args.limits)
+    devices = stack.TableDevices(the_spec.corners, root / args.tables, the_spec.crossings)
+    legs = bias.read_legs(root / "sizing" / "legs.yaml")
+    sized = bias.size(the_spec, legs, devices, bias.parse_legs(args.legs),
+                      bias.parse_hz(args.ripple))
+    for line in sized.lines:
+        print(line)
+    command = "lean-bias size bias --spec %s --legs %s --ripple %s" % (args.spec, args.legs,
+                                                                       args.ripple)
+    record = yaml.safe_dump(bias.record_data(sized), sort_keys=False, default_flow_style=None,
+                            width=100)
+    texts = {"sizing/bias_gen.yaml": "# Written by `%s`; change the spec, not this file.\n%s"
+             % (command, record),
+             "xschem/bias_gen.sch": schematic.text(sized.devices, bias.PINS, bias.notes(command)),
+             "xschem/bias_gen.sym": schematic.symbol(bias.PINS)}
+    sizing.from_data(yaml.safe_load(record), "sizing/bias_gen.yaml")
+    if args.check:
+        diffs = []
+        for rel, text in texts.items():
+            path = root / rel
+            old = _read_kept(path) if path.is_file() else ""
+            if old != text:
+                diffs.append("".join(difflib.unified_diff(
+                    old.splitlines(keepends=True), text.splitlines(keepends=True),
+                    fromfile="a/" + rel, tofile="b/" + rel)))
+        if diffs:
+            sys.stdout.write("".join(diffs))
+            print("size bias: the committed record or schematic differ from what it writes; run "
+                  "`%s`" % command, file=sys.stderr)
+            return 1
+        print("size bias: %s match" % ", ".join(texts))
+        return 0
+    for rel, text in texts.items():
+        with open(root / rel, "w", encoding="utf-8", newline="") as fh:
+            fh.write(text)
+        print("size bias: wrote %s" % rel)
     return 0
 
 
@@ -283,8 +326,12 @@ def _parser() -> argparse.ArgumentParser:
     p.add_argument("--root", default=".", metavar="DIR", help="project root (default: .)")
     p.set_defaults(func=explain.command)
     p = sub.add_parser("size", help="size a block from its spec and the device tables")
-    p.add_argument("block", metavar="BLOCK", help="mixer")
+    p.add_argument("block", metavar="BLOCK", help="mixer (gilbert_core and the legs) or bias "
+                   "(bias_gen, from sizing/legs.yaml)")
     p.add_argument("--spec", default="specs/rx_mixer_2g4.yaml", help="the design intent")
+    p.add_argument("--legs", default=",".join(bias.LEGS),
+                   help="bias: the legs besides vb_lo and vb_rf (default tail,dac,cmfb)")
+    p.add_argument("--ripple", default="1MHz", help="bias: the supply ripple frequency")
     p.add_argument("--tables", default="build/tables", help="folder of the tables")
     p.add_argument("--limits", default=kit.LIMITS, help="the locked limits file")
     p.add_argument("--check", action="store_true",
@@ -302,7 +349,8 @@ def main(argv=None) -> int:
         return args.func(args)
     except (sizing.SizingError, xschem.SchematicError, kit.KitError, tables.TableError,
             core.PredictionError, explain.ExplainError, NgspiceError, ValueError,
-            CommandError, spec.SpecError, stack.StackError, mixer.SizerError) as exc:
+            CommandError, spec.SpecError, stack.StackError, mixer.SizerError,
+            bias.BiasError, schematic.SchematicError) as exc:
         print(f"{PROG}: error: {' '.join(str(exc).split())}", file=sys.stderr)
         return 2
     except OSError as exc:

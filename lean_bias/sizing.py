@@ -4,15 +4,18 @@ This module imports only the standard library and PyYAML: the KLayout
 layout scripts import it from the system Python.
 
 A record has the top keys cell, kit, bias, targets and devices. Each
-group under devices has a model (npn13G2, rppd or cap_cmim), its size
-keys, an optional target and a list of instances. `load` checks every
-rule below and raises `SizingError` naming the file and the key path.
+group under devices has a model (npn13G2, rppd, cap_cmim, sg13_hv_nmos
+or sg13_hv_pmos), its size keys, an optional target and a list of
+instances. `load` checks every rule below and raises `SizingError`
+naming the file and the key path.
 
 - npn13G2: Nx, integer, 1 to 10.
 - rppd: w_um >= 0.5 um, l_um >= 0.5 um, both on the 0.005 um grid;
   b, integer >= 0. With a target, R lies within 0.5 % of it.
 - cap_cmim: w_um, l_um in [1.14 um, 75.0 um], on the 0.005 um grid.
   With a target, C lies within 1 % of it.
+- sg13_hv_nmos, sg13_hv_pmos: w_um >= 0.3 um a finger, l_um >= 0.4 um,
+  both on the grid; ng, integer >= 1 (w_um is the total width).
 """
 
 from __future__ import annotations
@@ -24,13 +27,19 @@ from typing import Any, Dict, Optional, Tuple
 import yaml
 
 KIT = "ihp-sg13g2"
-MODELS = ("npn13G2", "rppd", "cap_cmim")
+MODELS = ("npn13G2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos")
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 TOP_KEYS = ("cell", "kit", "bias", "targets", "devices")
+OPTIONAL_TOP_KEYS = ("legs", "nets")  # predictions and connectivity, for the sizer's --check
 SIZE_KEYS = {
     "npn13G2": ("Nx",),
     "rppd": ("w_um", "l_um", "b"),
     "cap_cmim": ("w_um", "l_um"),
+    "sg13_hv_nmos": ("w_um", "l_um", "ng"),
+    "sg13_hv_pmos": ("w_um", "l_um", "ng"),
 }
+MOS_W_MIN_UM = 0.3  # a finger
+MOS_L_MIN_UM = 0.4
 NX_MIN, NX_MAX = 1, 10  # npn13G2 PCell range of Nx
 RPPD_W_MIN_UM = 0.5
 RPPD_L_MIN_UM = 0.5
@@ -85,6 +94,9 @@ class Group:
                 "l": metres(self.size["l_um"]),
                 "b": str(self.size["b"]),
             }
+        if self.model in MOS:
+            return {"w": metres(self.size["w_um"]), "l": metres(self.size["l_um"]),
+                    "ng": str(self.size["ng"])}
         return {"w": metres(self.size["w_um"]), "l": metres(self.size["l_um"])}
 
 
@@ -238,7 +250,7 @@ def from_data(data: Any, path: str = "<record>") -> Record:
     ck = _Checker(path)
     if not isinstance(data, dict):
         raise SizingError(f"{path}: the record must be a mapping, not {_kind(data)}")
-    ck.keys(data, "", TOP_KEYS)
+    ck.keys(data, "", TOP_KEYS, OPTIONAL_TOP_KEYS)
     cell = ck.string(data["cell"], "cell")
     kit = ck.string(data["kit"], "kit")
     if kit != KIT:
@@ -258,7 +270,7 @@ def from_data(data: Any, path: str = "<record>") -> Record:
         model = gdata["model"]
         if model not in MODELS:
             raise ck.fail(f"{where}.model", f"{model!r} is not one of {', '.join(MODELS)}")
-        optional = ("target",) if model != "npn13G2" else ()
+        optional = ("target",) if model in ("rppd", "cap_cmim") else ()
         ck.keys(gdata, where, ("model",) + SIZE_KEYS[model] + ("instances",), optional)
         size: Dict[str, Any] = {}
         if model == "npn13G2":
@@ -273,6 +285,13 @@ def from_data(data: Any, path: str = "<record>") -> Record:
             if b < 0:
                 raise ck.fail(f"{where}.b", f"{b} is below 0")
             size["b"] = b
+        elif model in MOS:
+            ng = ck.integer(gdata["ng"], f"{where}.ng")
+            if ng < 1:
+                raise ck.fail(f"{where}.ng", f"{ng} is below 1")
+            size["w_um"] = ck.length(gdata["w_um"], f"{where}.w_um", MOS_W_MIN_UM * ng, None)
+            size["l_um"] = ck.length(gdata["l_um"], f"{where}.l_um", MOS_L_MIN_UM, None)
+            size["ng"] = ng
         else:
             for key in ("w_um", "l_um"):
                 size[key] = ck.length(gdata[key], f"{where}.{key}", CMIM_MIN_UM, CMIM_MAX_UM)

@@ -18,8 +18,12 @@ SCHEMA = {
     "bias": ("reference_ua", "reference_sigma_pct", "stack_sigmas", "follower_ua",
              "follower_l_um", "follower_gm_id", "source_gm_id", "tail_fixed_share"),
     "wiring": ("wire_r_loss_db",),
+    "bias_gen": ("reference_ratio", "resistor_w_um", "mirror_l_um", "mirror_gm_id", "tail_gm_id",
+                 "startup_w_um", "startup_l_um", "pole_tt_khz", "gate_line_ff",
+                 "dac_ripple_ua_per_v"),
 }
-WHOLE = {("core", "units_per_device"), ("dac", "codes"), ("bias", "stack_sigmas")}
+WHOLE = {("core", "units_per_device"), ("dac", "codes"), ("bias", "stack_sigmas"),
+         ("bias_gen", "reference_ratio")}
 SIGNED = {("signals", "coupled_lo_dbc")}
 CROSSING_KEYS = ("name", "process", "temp_c", "res", "cap", "hbt")
 NAME = re.compile(r"[a-z][a-z0-9_]*")
@@ -41,6 +45,10 @@ class Spec:
     def __getitem__(self, name):
         group, key = name.split(".")
         return self.values[(group, key)]
+
+    def group(self, group):
+        """key -> value of one group."""
+        return {key: value for (name, key), value in self.values.items() if name == group}
 
 
 def load(path, limits=kit.LIMITS):

@@ -144,6 +144,9 @@ class TableDevices:
             self._tables[(device, key)] = table
         return self._tables[(device, key)]
 
+    def table(self, device, corner):
+        return self._table(device, corner)
+
     def temp_c(self, corner):
         return self.corners[corner].temp_c
 

@@ -277,7 +277,8 @@ def legs(sized, devices):
     out = {
         "reference_ua": _r(ref * 1e6),
         "tail": {"fixed_ma": _r(fixed * 1e3), "ratio": _r(fixed / ref),
-                 "least_ma": _r(min(tails) * 1e3), "most_ma": _r(max(tails) * 1e3)},
+                 "least_ma": _r(min(tails) * 1e3), "most_ma": _r(max(tails) * 1e3),
+                 "node_v": _r(_level_at(sized, sized.tt).v_tail_v)},
         "cmfb": {"least_ma": _r((min(tails) - fixed) * 1e3),
                  "most_ma": _r((max(tails) - fixed) * 1e3), "load_drop_v": d.load_drop_v,
                  "sense_kohm": _r(d.sense_ohm / 1e3)},
@@ -362,11 +363,16 @@ def report(sized):
 
 
 def _tail_at(sized, corner):
+    return _level_at(sized, corner).i_tail_a
+
+
+def _level_at(sized, corner):
+    """The stack level at a corner, code 0, LO crossing, the nominal supply and reference."""
     for lv in sized.levels:
         p = lv.point
         if (p.corner, p.code, p.lo, p.sigmas) == (corner, 0, "crossing", 0) \
                 and p.vdd_v == sized.spec["supply.vdd_v"]:
-            return lv.i_tail_a
+            return lv
     raise SizerError("no code 0 point at %s" % corner)
 
 

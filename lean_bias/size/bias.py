@@ -1,0 +1,790 @@
+import math
+import os
+import re
+from dataclasses import dataclass, field
+
+import yaml
+from scipy.optimize import brentq
+
+from .. import kit, sizing
+from ..analysis.switching import BOLTZMANN, CHARGE, ZERO_CELSIUS
+
+LEGS = ("tail", "dac", "cmfb")
+FOLLOWERS = ("vb_lo", "vb_rf")
+GRID_UM = sizing.GRID_UM
+FINGER_MAX_UM = 10.0
+SEGMENT_MAX_UM = 40.0       # longest straight rppd segment; longer ones get bends
+RPPD_PROBE = (0.5, 16.0)    # w, l of the rppd table point that scales the kit formula
+CAP_SIDE_UM = 70.0          # one filter cap_cmim
+POLE_LIMIT_HZ = {"tt": 80e3, "ff": 100e3}
+BUDGET_MARGIN = 2.0         # a leg's supply row holds its predicted transfer within 6 dB
+ITERATIONS = 30
+PMOS, NMOS = "sg13_hv_pmos", "sg13_hv_nmos"
+
+LEG_KEYS = {
+    "tail": ("fixed_ma", "ratio", "least_ma", "most_ma", "node_v"),
+    "dac": ("unit_ua", "full_scale_ua", "ratio", "l_um", "w_um"),
+    "cmfb": ("least_ma", "most_ma", "load_drop_v", "sense_kohm"),
+    "vb_lo": ("v", "follower_ua", "ratio", "l_um", "w_um", "vsg_v"),
+    "vb_rf": ("v", "follower_ua", "ratio", "l_um", "w_um", "vsg_v"),
+}
+PINS = ("VDD", "VSS", "TAIL", "DACG", "CMREF", "CMI", "VBLO", "VBRF")
+
+
+class BiasError(ValueError):
+    pass
+
+
+# INPUTS
+
+def read_legs(path):
+    """The legs of sizing/legs.yaml, each key checked; BiasError on a missing or garbled one."""
+    try:
+        with open(path, encoding="utf-8") as fh:
+            data = yaml.safe_load(fh)
+    except FileNotFoundError:
+        raise BiasError("%s: no such file; run `lean-bias size mixer`" % path) from None
+    except (OSError, UnicodeDecodeError, yaml.YAMLError) as exc:
+        raise BiasError("%s: garbled: %s" % (path, " ".join(str(exc).split()))) from None
+    if not isinstance(data, dict) or not isinstance(data.get("legs"), dict):
+        raise BiasError("%s: garbled: no legs mapping" % path)
+    legs = data["legs"]
+    out = {"reference_ua": _number(path, "legs.reference_ua", legs.get("reference_ua"))}
+    for leg, keys in LEG_KEYS.items():
+        entry = legs.get(leg)
+        if not isinstance(entry, dict):
+            raise BiasError("%s: legs.%s: missing" % (path, leg))
+        out[leg] = {key: _number(path, "legs.%s.%s" % (leg, key), entry.get(key)) for key in keys}
+    return out
+
+
+def _number(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BiasError("%s: %s: %r is not a number" % (path, key, value))
+    return float(value)
+
+
+def parse_legs(text):
+    """"tail,dac,cmfb" -> those legs in the order of LEGS; an unknown or empty list fails."""
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    unknown = [name for name in names if name not in LEGS]
+    if unknown or not names:
+        raise BiasError("--legs: %s is not one of %s" % (", ".join(unknown) or "nothing",
+                                                         ", ".join(LEGS)))
+    return tuple(leg for leg in LEGS if leg in names)
+
+
+def parse_hz(text):
+    m = re.fullmatch(r"\s*([0-9]*\.?[0-9]+)\s*(k|M|)Hz\s*", text)
+    if not m or float(m.group(1)) <= 0:
+        raise BiasError("--ripple: %r is not a frequency such as 1MHz" % text)
+    return float(m.group(1)) * {"k": 1e3, "M": 1e6, "": 1.0}[m.group(2)]
+
+
+def cap_factor(grade):
+    """cap_cmim area capacitance at a grade over typ, from the kit's cornerCAP.lib."""
+    path = os.path.join(kit.models_dir(), "cornerCAP.lib")
+    with open(path, encoding="latin-1") as fh:
+        text = fh.read()
+    values = {}
+    for name in (grade, "typ"):
+        m = re.search(r"(?ims)^\.LIB\s+cap_%s\s*$.*?^\.param\s+cap_carea\s*=\s*(\S+)" % name,
+                      text)
+        if not m:
+            raise BiasError("%s has no cap_carea in section cap_%s" % (path, name))
+        try:
+            values[name] = math.prod(float(part) for part in m.group(1).split("*"))
+        except ValueError:
+            raise BiasError("%s: cap_carea = %r is not a product of numbers"
+                            % (path, m.group(1))) from None
+    return values[grade] / values["typ"]
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + ZERO_CELSIUS) / CHARGE
+
+
+# DEVICES
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nodes: tuple               # symbol pin order: MOS d g s b; npn c b e s; rppd p m body; cap
+    size: dict
+
+
+def fingers(w_um):
+    """(total width on the grid, fingers) of a MOS, fingers at most 10 um."""
+    ng = max(1, math.ceil(w_um / FINGER_MAX_UM - 1e-9))
+    per = max(sizing.MOS_W_MIN_UM, round(w_um / ng / GRID_UM) * GRID_UM)
+    return round(per * ng, 3), ng
+
+
+def rppd_size(ohm, w_um):
+    """{w_um, l_um, b} of an rppd of `ohm` by the kit formula, each segment at most 40 um."""
+    if ohm <= sizing.rppd_resistance_ohm(w_um, sizing.RPPD_L_MIN_UM, 0):
+        raise BiasError("%.0f ohm is below the shortest rppd at w %g um" % (ohm, w_um))
+    for bends in range(400):
+        lo, hi = sizing.RPPD_L_MIN_UM, 1e4
+        for _ in range(80):
+            mid = 0.5 * (lo + hi)
+            lo, hi = (mid, hi) if sizing.rppd_resistance_ohm(w_um, mid, bends) < ohm else (lo, mid)
+        l_um = round(round(0.5 * (lo + hi) / GRID_UM) * GRID_UM, 3)
+        if l_um <= SEGMENT_MAX_UM:
+            return {"w_um": w_um, "l_um": l_um, "b": bends}
+    raise BiasError("%.0f ohm needs over 400 bends at w %g um" % (ohm, w_um))
+
+
+def rppd_ohm(size):
+    return sizing.rppd_resistance_ohm(size["w_um"], size["l_um"], size["b"])
+
+
+def mos(name, model, d, g, s, b, w_um, l_um):
+    w, ng = fingers(w_um)
+    return Device(name, model, (d, g, s, b), {"w_um": w, "l_um": l_um, "ng": ng})
+
+
+# OPERATING POINTS
+
+class Look:
+    """MOS figures from the tables at a locked corner or a crossing."""
+
+    def __init__(self, devices):
+        self.devices = devices
+        self._vgs = {}
+
+    def _vds(self, vds):
+        return min(max(vds, 0.05), 3.3)
+
+    def current(self, model, corner, vgs, vds, size):
+        table = self.devices.table(model, corner)
+        return table.at("id_w", size["l_um"], self._vds(vds), vgs) * size["w_um"]
+
+    def vgs(self, model, corner, id_a, size, vds=None):
+        """|VGS| that carries id_a; a diode (VDS = VGS) when vds is None."""
+        key = (model, corner, round(id_a, 15), size["w_um"], size["l_um"],
+               None if vds is None else round(vds, 9))
+        if key not in self._vgs:
+            self._vgs[key] = self._vgs_of(model, corner, id_a, size, vds)
+        return self._vgs[key]
+
+    def _vgs_of(self, model, corner, id_a, size, vds):
+        table = self.devices.table(model, corner)
+        density = id_a / size["w_um"]
+        if vds is not None:
+            return table.vgs_for("id_w", density, size["l_um"], self._vds(vds))
+        vgs = 1.0
+        for _ in range(6):
+            vgs = table.vgs_for("id_w", density, size["l_um"], self._vds(vgs))
+        return vgs
+
+    def figure(self, name, model, corner, vgs, vds, size):
+        return self.devices.table(model, corner).at(name, size["l_um"], self._vds(vds), vgs)
+
+
+def width_for(devices, model, corner, id_a, gm_id, l_um, vds):
+    table = devices.table(model, corner)
+    vgs = table.vgs_for("gm_id", gm_id, l_um, vds)
+    return id_a / table.at("id_w", l_um, vds, vgs)
+
+
+def gate_capacitance_f(size, model):
+    """2/3 Cox W L of a MOS in saturation, Cox from the kit's toxo of the HV devices."""
+    return 2.0 / 3.0 * oxide_capacitance_f_um2(model) * size["w_um"] * size["l_um"]
+
+
+def oxide_capacitance_f_um2(model):
+    path = os.path.join(kit.models_dir(), "sg13g2_moshv_parm.lib")
+    with open(path, encoding="latin-1") as fh:
+        text = fh.read()
+    m = re.search(r"toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_hv_%s_toxo'" % model[-4:], text)
+    if not m:
+        raise BiasError("%s has no toxo of %s" % (path, model))
+    return 3.9 * 8.854e-12 / float(m.group(1)) * 1e-12
+
+
+def vdsat(gm_id):
+    return 2.0 / gm_id
+
+
+# SIZING
+
+@dataclass
+class Leg:
+    name: str
+    output: str                # pin
+    kind: str                  # "current" or "voltage"
+    values: dict = field(default_factory=dict)      # corner -> A or V
+    pole_hz: dict = field(default_factory=dict)
+    transfer: float = 0.0      # at the ripple frequency, tt: A/V or V/V
+    transfer_open: float = 0.0  # the same with its filter cap cut
+    source_ripple: float = 0.0  # dac: the diode's VSG ripple a volt of VDD, before the filter
+    gate_pf: float = 0.0       # gate capacitance on the filtered line, counted in the pole
+    filter_ohm: float = 0.0
+    filter_pf: float = 0.0
+    caps: int = 1
+    rail: str = "VSS"          # the filter cap's bottom plate
+
+    @property
+    def budget(self):
+        return BUDGET_MARGIN * self.transfer
+
+    @property
+    def unit(self):
+        return "A/V" if self.kind == "current" else "V/V"
+
+
+@dataclass
+class BiasSizing:
+    spec: object
+    asked: tuple
+    ripple_hz: float
+    tt: str
+    reference: dict            # corner -> (total, PTAT part, VBE part) in A
+    slope_v_k: float
+    r1_ohm: float
+    r2_ohm: float
+    devices: list
+    legs: dict
+    supply_a: dict             # corner -> bias_gen supply, legs' outputs left out
+    margins: list              # (corner, what, value, limit, floor)
+    lines: list
+
+
+def size(spec, legs_file, devices, asked=LEGS, ripple_hz=1e6):
+    """Size bias_gen: the reference, the legs asked for and the two followers."""
+    corners = list(spec.corners) + list(spec.crossings)
+    tt = next(n for n, c in spec.corners.items() if c.process == "tt")
+    look = Look(devices)
+    g = spec.group("bias_gen")
+    i_ref = legs_file["reference_ua"] * 1e-6
+    vdd = spec["supply.vdd_v"]
+
+    # reference: R2/R1 from the VBE slope, R1 from the current
+    ratio = int(g["reference_ratio"])
+    slope = vbe_slope(spec, devices, i_ref / 2)
+    rho = -slope / (BOLTZMANN / CHARGE * math.log(ratio))
+    vt = thermal_voltage(spec.corners[tt].temp_c)
+    v_be, r1 = 0.75, 1.0
+    for _ in range(ITERATIONS):
+        r1 = (vt * math.log(ratio) + v_be / rho) / i_ref
+        v_be = vbe(devices, tt, vt * math.log(ratio) / r1)
+    r1_size = rppd_size(r1, g["resistor_w_um"])
+    r2_size = rppd_size(rho * r1, g["resistor_w_um"])
+    r1, r2 = rppd_ohm(r1_size), rppd_ohm(r2_size)
+
+    # reference mirror, matched NMOS pair and start-up
+    l_m, gm_m = g["mirror_l_um"], g["mirror_gm_id"]
+    unit_p = mos("MP1", PMOS, "PG", "PG", "VDD", "VDD",
+                 width_for(devices, PMOS, tt, i_ref, gm_m, l_m, 1.0), l_m).size
+    unit_n = mos("MN1", NMOS, "NG", "NG", "A", "VSS",
+                 width_for(devices, NMOS, tt, i_ref, gm_m, l_m, 1.0), l_m).size
+
+    # R1 and R2 set again for the reference current at tt with the mirror and pair errors
+    for _ in range(3):
+        got = reference_at(devices, look, tt, tt, ratio, r1, r2, unit_p, unit_n, vdd)[0]
+        r1_size = rppd_size(r1 * got / i_ref, g["resistor_w_um"])
+        r2_size = rppd_size(r2 * got / i_ref, g["resistor_w_um"])
+        r1, r2 = rppd_ohm(r1_size), rppd_ohm(r2_size)
+    reference = {c: reference_at(devices, look, c, tt, ratio, r1, r2, unit_p, unit_n, vdd)
+                 for c in corners}
+    step = 0.01
+    higher = reference_at(devices, look, tt, tt, ratio, r1, r2, unit_p, unit_n, vdd + step)
+    sensitivity = (higher[0] - reference[tt][0]) / step / reference[tt][0]
+    parts = [Device("MP1", PMOS, ("PG", "PG", "VDD", "VDD"), dict(unit_p)),
+             Device("MP2", PMOS, ("NG", "PG", "VDD", "VDD"), dict(unit_p)),
+             Device("MN1", NMOS, ("NG", "NG", "A", "VSS"), dict(unit_n)),
+             Device("MN2", NMOS, ("PG", "NG", "B", "VSS"), dict(unit_n)),
+             Device("Q1", "npn13G2", ("A", "A", "VSS", "VSS"), {"Nx": 1}),
+             Device("R1", "rppd", ("B", "C", "VSS"), r1_size),
+             Device("R2A", "rppd", ("A", "VSS", "VSS"), r2_size),
+             Device("R2B", "rppd", ("B", "VSS", "VSS"), r2_size)]
+    parts += [Device("Q2" + "ABCDEFGH"[k], "npn13G2", ("C", "C", "VSS", "VSS"), {"Nx": 1})
+              for k in range(ratio)]
+    parts += [mos("MS1", NMOS, "PG", "SU", "VSS", "VSS", 2.0, 1.0),
+              mos("MS2", PMOS, "SU", "VSS", "VDD", "VDD", g["startup_w_um"], g["startup_l_um"]),
+              mos("MS3", NMOS, "SU", "NG", "VSS", "VSS", 4.0, 1.0)]
+
+    ctx = Context(spec, legs_file, devices, look, corners, tt, reference, unit_p, ripple_hz,
+                  parts, [], sensitivity)
+    legs = {}
+    for name in asked + FOLLOWERS:
+        legs[name] = LEG_BUILDERS[name](ctx)
+
+    supply = {}
+    for c in corners:
+        supply[c] = 2 * reference[c][0] + sum(ctx.copies[c])
+    sized = BiasSizing(spec, asked, ripple_hz, tt, reference, slope, r1, r2, parts, legs,
+                       supply, ctx.margins, [])
+    reference_margins(sized, ctx, vdd)
+    sized.lines = report(sized)
+    check(sized)
+    return sized
+
+
+@dataclass
+class Context:
+    spec: object
+    legs_file: dict
+    devices: object
+    look: Look
+    corners: list
+    tt: str
+    reference: dict
+    unit_p: dict
+    ripple_hz: float
+    parts: list
+    margins: list
+    sensitivity: float = 0.0   # d(PG's current)/dVDD over the current, 1/V, tt
+    copies: dict = field(default_factory=dict)   # corner -> PMOS copy currents
+
+    def __post_init__(self):
+        self.copies = {c: [] for c in self.corners}
+
+    @property
+    def g(self):
+        return self.spec.group("bias_gen")
+
+    def vsg_ref(self, corner):
+        return self.look.vgs(PMOS, corner, self.reference[corner][0], self.unit_p)
+
+    def copy(self, name, drain, ratio, drain_v):
+        """A PMOS copy of PG; corner -> its current with its drain at drain_v(corner)."""
+        size = dict(self.unit_p)
+        size["w_um"], size["ng"] = fingers(self.unit_p["w_um"] * ratio)
+        self.parts.append(Device(name, PMOS, (drain, "PG", "VDD", "VDD"), size))
+        out = {}
+        vdd = self.spec["supply.vdd_v"]
+        for c in self.corners:
+            vsg = self.vsg_ref(c)
+            vsd = vdd - drain_v(c)
+            self.floor(c, "%s VSD" % name, vsd, vdsat(self.look.figure("gm_id", PMOS, c, vsg, vsd,
+                                                                     size)))
+            out[c] = self.look.current(PMOS, c, vsg, vsd, size)
+            self.copies[c].append(out[c])
+        return out, size
+
+    def floor(self, corner, what, value, limit):
+        self.margins.append((corner, what, value, limit, True))
+
+    def filter(self, leg, node, line, rail, cap_pf=None, gates=()):
+        """R from node to line and cap_cmim from line to rail, pole at the target at tt with
+        the gate capacitance of the (size, model) pairs in `gates` on the line counted."""
+        g = self.g
+        side = CAP_SIDE_UM
+        unit_pf = sizing.cmim_capacitance_pf(side, side)
+        caps = max(1, math.ceil((cap_pf or unit_pf) / unit_pf - 1e-9))
+        c_pf = caps * unit_pf
+        gate_pf = sum(gate_capacitance_f(size, model) for size, model in gates) * 1e12
+        ohm = 1.0 / (2 * math.pi * g["pole_tt_khz"] * 1e3 * (c_pf + gate_pf) * 1e-12)
+        r_size = rppd_size(ohm, g["resistor_w_um"])
+        prefix = leg.name.upper().replace("_", "")
+        self.parts.append(Device("RF" + prefix, "rppd", (node, line, "VSS"), r_size))
+        for k in range(caps):
+            self.parts.append(Device("CF%s%d" % (prefix, k + 1), "cap_cmim", (line, rail),
+                                     {"w_um": side, "l_um": side}))
+        leg.filter_ohm, leg.filter_pf, leg.caps, leg.rail = rppd_ohm(r_size), c_pf, caps, rail
+        leg.gate_pf = gate_pf
+        for c in self.corners:
+            point = self.spec.corners.get(c) or self.spec.crossings[c]
+            r = leg.filter_ohm * rppd_scale(self.devices, c, self.tt)
+            cap = c_pf * 1e-12 * cap_factor(point.cap) + gate_pf * 1e-12
+            leg.pole_hz[c] = 1.0 / (2 * math.pi * r * cap)
+
+    def attenuation(self, leg):
+        ratio = self.ripple_hz / leg.pole_hz[self.tt]
+        return 1.0 / math.sqrt(1.0 + ratio * ratio)
+
+
+def _tail(ctx):
+    leg = Leg("tail", "TAIL", "current")
+    lf, g, look = ctx.legs_file["tail"], ctx.g, ctx.look
+    i_ref = ctx.legs_file["reference_ua"] * 1e-6
+    ratio = lf["fixed_ma"] * 1e-3 / i_ref
+    diode = mos("MNTD", NMOS, "NT", "NT", "VSS", "VSS",
+                width_for(ctx.devices, NMOS, ctx.tt, i_ref, g["tail_gm_id"], g["mirror_l_um"],
+                          1.0), g["mirror_l_um"]).size
+    gate = {}
+
+    def drain_v(c):
+        gate[c] = look.vgs(NMOS, c, ctx.reference[c][0], diode)
+        return gate[c]
+
+    feed, feed_size = ctx.copy("MPT", "NT", 1.0, drain_v)
+    diode_in = {c: look.vgs(NMOS, c, feed[c], diode) for c in ctx.corners}
+    sink = dict(diode)
+    for _ in range(3):
+        sink["w_um"], sink["ng"] = fingers(diode["w_um"] * ratio)
+        got = look.current(NMOS, ctx.tt, diode_in[ctx.tt], lf["node_v"], sink)
+        ratio *= lf["fixed_ma"] * 1e-3 / got
+    ctx.parts += [Device("MNTD", NMOS, ("NT", "NT", "VSS", "VSS"), diode),
+                  Device("MNT", NMOS, ("TAIL", "NTF", "VSS", "VSS"), sink)]
+    ctx.filter(leg, "NT", "NTF", "VSS", gates=[(sink, NMOS)])
+    for c in ctx.corners:
+        leg.values[c] = look.current(NMOS, c, diode_in[c], lf["node_v"], sink)
+        ctx.floor(c, "MNT VDS at the tail node", lf["node_v"],
+                  vdsat(look.figure("gm_id", NMOS, c, diode_in[c], lf["node_v"], sink)))
+
+    # supply: the feed's gds, through the diode and the filter, times the ratio
+    tt = ctx.tt
+    vsd = ctx.spec["supply.vdd_v"] - diode_in[tt]
+    ripple = feed[tt] * (ctx.sensitivity
+                         + look.figure("gds_id", PMOS, tt, ctx.vsg_ref(tt), vsd, feed_size))
+    leg.transfer = ratio * ripple * ctx.attenuation(leg)
+    leg.transfer_open = ratio * ripple
+    return leg
+
+
+def _dac(ctx):
+    leg = Leg("dac", "DACG", "current")
+    lf, g, look = ctx.legs_file["dac"], ctx.g, ctx.look
+    i_ref = ctx.legs_file["reference_ua"] * 1e-6
+    vdd = ctx.spec["supply.vdd_v"]
+    diode = mos("MNDD", NMOS, "ND", "ND", "VSS", "VSS",
+                width_for(ctx.devices, NMOS, ctx.tt, i_ref, g["mirror_gm_id"], g["mirror_l_um"],
+                          1.0), g["mirror_l_um"]).size
+    feed, _ = ctx.copy("MPD", "ND", 1.0, lambda c: look.vgs(NMOS, c, ctx.reference[c][0], diode))
+    unit = {"w_um": fingers(lf["w_um"])[0], "l_um": lf["l_um"], "ng": fingers(lf["w_um"])[1]}
+    sink = dict(diode)
+    ratio = lf["ratio"]
+    gate_tt = look.vgs(NMOS, ctx.tt, feed[ctx.tt], diode)
+    for _ in range(4):
+        sink["w_um"], sink["ng"] = fingers(diode["w_um"] * ratio)
+        vsg = look.vgs(PMOS, ctx.tt, lf["unit_ua"] * 1e-6, unit)
+        got = look.current(NMOS, ctx.tt, gate_tt, vdd - vsg, sink)
+        ratio *= lf["unit_ua"] * 1e-6 / got
+    ctx.parts += [Device("MNDD", NMOS, ("ND", "ND", "VSS", "VSS"), diode),
+                  Device("MNDS", NMOS, ("DP", "ND", "VSS", "VSS"), sink),
+                  Device("MPDD", PMOS, ("DP", "DP", "VDD", "VDD"), unit)]
+    codes = ctx.spec["dac.codes"]
+    gm_full = codes * lf["unit_ua"] * 1e-6 * ctx.spec["dac.unit_gm_id"]
+    budget = g["dac_ripple_ua_per_v"] * 1e-6
+    cap_pf = g["gate_line_ff"] * 1e-3 * gm_full / budget
+    full_scale = dict(unit, w_um=unit["w_um"] * codes)
+    ctx.filter(leg, "DP", "DACG", "VDD", cap_pf, gates=[(full_scale, PMOS)])
+    for c in ctx.corners:
+        gate = look.vgs(NMOS, c, feed[c], diode)
+        i_unit = look.current(NMOS, c, gate, vdd - 1.0, sink)
+        vsg = look.vgs(PMOS, c, i_unit, unit, None)
+        i_unit = look.current(NMOS, c, gate, vdd - vsg, sink)
+        vsg = look.vgs(PMOS, c, i_unit, unit, None)
+        ctx.floor(c, "MNDS VDS", vdd - vsg,
+                  vdsat(look.figure("gm_id", NMOS, c, gate, vdd - vsg, sink)))
+        leg.values[c] = codes * look.current(PMOS, c, vsg, ctx.legs_file["cmfb"]["load_drop_v"],
+                                             unit)
+
+    # supply: the sink's gds into the diode, filtered, and the gate line's divider to VSS
+    tt = ctx.tt
+    gate = look.vgs(NMOS, tt, feed[tt], diode)
+    vsg = look.vgs(PMOS, tt, lf["unit_ua"] * 1e-6, unit, None)
+    feed_vsd = vdd - look.vgs(NMOS, tt, feed[tt], diode)
+    ripple_i = lf["unit_ua"] * 1e-6 * (
+        ctx.sensitivity + look.figure("gds_id", PMOS, tt, ctx.vsg_ref(tt), feed_vsd, ctx.unit_p)
+        + look.figure("gds_id", NMOS, tt, gate, vdd - vsg, sink))
+    gm_diode = lf["unit_ua"] * 1e-6 * look.figure("gm_id", PMOS, tt, vsg, vsg, unit)
+    leg.source_ripple = ripple_i / gm_diode
+    leg.transfer = gm_full * gate_line_ripple(ripple_i / gm_diode, leg.filter_ohm,
+                                              leg.filter_pf * 1e-12, g["gate_line_ff"] * 1e-15,
+                                              ctx.ripple_hz)
+    leg.transfer_open = gm_full * gate_line_ripple(ripple_i / gm_diode, leg.filter_ohm, 0.0,
+                                                   g["gate_line_ff"] * 1e-15, ctx.ripple_hz)
+    return leg
+
+
+def gate_line_ripple(source, r_ohm, c_rail_f, c_vss_f, f_hz):
+    """VSG ripple a volt of VDD on a PMOS gate line: driven through R from a node that moves
+    `source` away from VDD, with C to VDD and its parasitic C to VSS."""
+    w = 2 * math.pi * f_hz
+    u = (source / r_ohm - 1j * w * c_vss_f) / (1.0 / r_ohm + 1j * w * (c_rail_f + c_vss_f))
+    return abs(u)
+
+
+def _cmfb(ctx):
+    leg = Leg("cmfb", "CMREF", "voltage")
+    lf, g, look = ctx.legs_file["cmfb"], ctx.g, ctx.look
+    i_ref = ctx.legs_file["reference_ua"] * 1e-6
+    vdd = ctx.spec["supply.vdd_v"]
+    diode = mos("MNCD", NMOS, "NC", "NC", "VSS", "VSS",
+                width_for(ctx.devices, NMOS, ctx.tt, i_ref, g["mirror_gm_id"], g["mirror_l_um"],
+                          1.0), g["mirror_l_um"]).size
+    feed, _ = ctx.copy("MPC", "NC", 1.0, lambda c: look.vgs(NMOS, c, ctx.reference[c][0], diode))
+    gate_tt = look.vgs(NMOS, ctx.tt, feed[ctx.tt], diode)
+    i_tt = look.current(NMOS, ctx.tt, gate_tt, vdd - lf["load_drop_v"], diode)
+    drop_size = rppd_size(lf["load_drop_v"] / i_tt, ctx.spec["core.rl_w_um"])
+    drop = rppd_ohm(drop_size)
+    ctx.parts += [Device("MNCD", NMOS, ("NC", "NC", "VSS", "VSS"), diode),
+                  Device("MNCS", NMOS, ("CR", "NC", "VSS", "VSS"), dict(diode)),
+                  Device("MNCI", NMOS, ("CMI", "NC", "VSS", "VSS"), dict(diode)),
+                  Device("RDROP", "rppd", ("VDD", "CR", "VSS"), drop_size)]
+    ctx.filter(leg, "CR", "CMREF", "VDD")
+    for c in ctx.corners:
+        gate = look.vgs(NMOS, c, feed[c], diode)
+        scale = rppd_scale(ctx.devices, c, ctx.tt)
+        value = lf["load_drop_v"]
+        for _ in range(3):
+            value = look.current(NMOS, c, gate, vdd - value, diode) * drop * scale
+        leg.values[c] = value
+        ctx.floor(c, "MNCS VDS", vdd - leg.values[c],
+                  vdsat(look.figure("gm_id", NMOS, c, gate, vdd - leg.values[c], diode)))
+
+    tt = ctx.tt
+    gate = look.vgs(NMOS, tt, feed[tt], diode)
+    feed_vsd = vdd - gate
+    ripple = feed[tt] * drop * (
+        ctx.sensitivity + look.figure("gds_id", PMOS, tt, ctx.vsg_ref(tt), feed_vsd, ctx.unit_p)
+        + look.figure("gds_id", NMOS, tt, gate, vdd - lf["load_drop_v"], diode))
+    leg.transfer = ripple * ctx.attenuation(leg)
+    leg.transfer_open = ripple
+    return leg
+
+
+def _follower(name, pin, tag):
+    def build(ctx):
+        leg = Leg(name, pin, "voltage")
+        lf, g, look = ctx.legs_file[name], ctx.g, ctx.look
+        i_ref = ctx.legs_file["reference_ua"] * 1e-6
+        vdd = ctx.spec["supply.vdd_v"]
+        i_f = lf["follower_ua"] * 1e-6
+        x, gate, line = "X" + tag, "G" + tag, "G%sF" % tag
+        follower = {"w_um": fingers(lf["w_um"])[0], "l_um": lf["l_um"],
+                    "ng": fingers(lf["w_um"])[1]}
+        set_size = rppd_size(lf["v"] / i_ref, g["resistor_w_um"])
+        diode = mos("MN" + tag + "D", NMOS, "N" + tag, "N" + tag, "VSS", "VSS",
+                    width_for(ctx.devices, NMOS, ctx.tt, i_ref, g["mirror_gm_id"],
+                              g["mirror_l_um"], 1.0), g["mirror_l_um"]).size
+        ratio_f = i_f / i_ref
+        feed_x, feed_size = ctx.copy("MP%sX" % tag, x, 1.0 + ratio_f, lambda c: lf["v"])
+        feed_n, _ = ctx.copy("MP%sN" % tag, "N" + tag, 1.0,
+                             lambda c: look.vgs(NMOS, c, ctx.reference[c][0], diode))
+        feed_s, source_size = ctx.copy("MP%sS" % tag, pin, ratio_f, lambda c: lf["v"])
+        sink = dict(diode)
+        sink["w_um"], sink["ng"] = fingers(diode["w_um"] * ratio_f)
+        def level(c, r_set):
+            n_gate = look.vgs(NMOS, c, feed_n[c], diode)
+            scale = rppd_scale(ctx.devices, c, ctx.tt)
+            v_x = lf["v"]
+            for _ in range(ITERATIONS):
+                vsg_r = look.vgs(PMOS, c, i_f, follower, None)
+                i_rep = look.current(NMOS, c, n_gate, v_x - vsg_r, sink)
+                v_x = (feed_x[c] - i_rep) * r_set * scale
+            vsg_r = look.vgs(PMOS, c, i_rep, follower, None)
+            vsg_f = look.vgs(PMOS, c, feed_s[c], follower, None)
+            return v_x - vsg_r + vsg_f, v_x - vsg_r, n_gate
+
+        for _ in range(4):
+            r_set = rppd_ohm(set_size)
+            set_size = rppd_size(r_set * lf["v"] / level(ctx.tt, r_set)[0], g["resistor_w_um"])
+        r_set = rppd_ohm(set_size)
+        ctx.parts += [Device("R" + tag + "SET", "rppd", (x, "VSS", "VSS"), set_size),
+                      Device("MN%sD" % tag, NMOS, ("N" + tag, "N" + tag, "VSS", "VSS"), diode),
+                      Device("MN%sR" % tag, NMOS, (gate, "N" + tag, "VSS", "VSS"), sink),
+                      Device("MP%sR" % tag, PMOS, (gate, gate, x, x), dict(follower)),
+                      Device("MP%sF" % tag, PMOS, ("VSS", line, pin, pin), dict(follower))]
+        ctx.filter(leg, gate, line, "VSS", gates=[(follower, PMOS)])
+        for c in ctx.corners:
+            leg.values[c], gate_v, n_gate = level(c, r_set)
+            ctx.floor(c, "MN%sR VDS" % tag, gate_v,
+                      vdsat(look.figure("gm_id", NMOS, c, n_gate, gate_v, sink)))
+
+        # supply: the feed of X through R, filtered; the source's gds through the follower
+        tt = ctx.tt
+        vsg = ctx.vsg_ref(tt)
+        ripple_x = r_set * (ctx.sensitivity * lf["v"] / r_set + feed_x[tt] * look.figure(
+            "gds_id", PMOS, tt, vsg, vdd - lf["v"], feed_size))
+        vsg_f = look.vgs(PMOS, tt, i_f, follower, None)
+        ripple_s = feed_s[tt] * look.figure("gds_id", PMOS, tt, vsg, vdd - lf["v"], source_size) \
+            / (i_f * look.figure("gm_id", PMOS, tt, vsg_f, lf["v"], follower))
+        leg.transfer = ripple_x * ctx.attenuation(leg) + ripple_s
+        leg.transfer_open = ripple_x + ripple_s
+        return leg
+    return build
+
+
+LEG_BUILDERS = {"tail": _tail, "dac": _dac, "cmfb": _cmfb,
+                "vb_lo": _follower("vb_lo", "VBLO", "L"),
+                "vb_rf": _follower("vb_rf", "VBRF", "R")}
+
+
+def vbe_slope(spec, devices, i_q):
+    """dVBE/dT of npn13G2 Nx 1 at i_q, V_CE 0.75 V: the mean of ss and ff between -40 and 85 C
+    (a locked corner and a crossing each), with the PTAT current's own rise (VT / T) added."""
+    slopes = []
+    points = dict(spec.crossings)
+    points.update(spec.corners)
+    for process in ("ss", "ff"):
+        by_temp = {}
+        for name, point in points.items():
+            if point.process == process:
+                by_temp.setdefault(point.temp_c, devices.vbe(name, 1, i_q, 0.75))
+        if len(by_temp) < 2:
+            raise BiasError("no two temperatures of process %s to read dVBE/dT" % process)
+        low, high = min(by_temp), max(by_temp)
+        slopes.append((by_temp[high] - by_temp[low]) / (high - low))
+    return sum(slopes) / len(slopes) + BOLTZMANN / CHARGE
+
+
+def rppd_scale(devices, corner, typical):
+    """rppd at a corner over typ, from the rppd tables at one size."""
+    return devices.resistance(corner, *RPPD_PROBE) / devices.resistance(typical, *RPPD_PROBE)
+
+
+def vbe(devices, corner, ic_a, vce_v=0.75):
+    """VBE of one npn13G2 Nx 1 unit; below the table's lowest current an exponential from it."""
+    low = devices.table("npn13G2", corner).ic_range(1, vce_v)[0] * (1 + 1e-9)
+    if ic_a >= low:
+        return devices.vbe(corner, 1, ic_a, vce_v)
+    vt = thermal_voltage(devices.temp_c(corner))
+    return devices.vbe(corner, 1, low, vce_v) + vt * math.log(ic_a / low)
+
+
+def reference_at(devices, look, corner, typical, ratio, r1, r2, unit_p, unit_n, vdd):
+    """(PG's current, PTAT part, VBE part) in A at a corner, with the rppd at its grade, the
+    mirror's VSD error (MP2 against the MP1 diode) and the NMOS pair's VGS error (MN2 against
+    the MN1 diode) that offsets B from A."""
+    scale = rppd_scale(devices, corner, typical)
+    r1, r2 = r1 * scale, r2 * scale
+    vt = thermal_voltage(devices.temp_c(corner))
+
+    def state(i_q2):
+        v_b = vbe(devices, corner, i_q2 / ratio) + i_q2 * r1
+        i_b = i_q2 + v_b / r2
+        vsg = look.vgs(PMOS, corner, i_b, unit_p)
+        vgs2 = look.vgs(NMOS, corner, i_b, unit_n, vds=vdd - vsg - v_b)
+        vgs1 = look.vgs(NMOS, corner, i_b, unit_n)
+        v_a = v_b
+        for _ in range(3):
+            i_a = look.current(PMOS, corner, vsg, vdd - v_a - vgs1, unit_p)
+            vgs1 = look.vgs(NMOS, corner, i_a, unit_n, vds=vgs1)
+            v_a = v_b - (vgs1 - vgs2)
+        i_q1 = (i_q2 / ratio) * math.exp((v_a - vbe(devices, corner, i_q2 / ratio)) / vt)
+        return i_q1 + v_a / r2 - i_a, i_b, v_b
+
+    low, high = 0.6 * vt * math.log(ratio) / r1, 1.6 * vt * math.log(ratio) / r1
+    if state(low)[0] * state(high)[0] > 0:
+        raise BiasError("%s: the reference has no operating point between %.2f and %.2f uA of "
+                        "PTAT current" % (corner, low * 1e6, high * 1e6))
+    i_q2 = brentq(lambda i: state(i)[0], low, high, xtol=1e-13)
+    _, i_b, v_b = state(i_q2)
+    return (i_b, i_q2, v_b / r2)
+
+
+def reference_margins(sized, ctx, vdd):
+    stress = sized.spec["supply.stress_vdd_v"]
+    for c in ctx.corners:
+        i, i_q, _ = sized.reference[c]
+        v_be = vbe(ctx.devices, c, i_q)
+        vsg = ctx.vsg_ref(c)
+        vgs = ctx.look.vgs(NMOS, c, i, _unit(sized, "MN1"))
+        ctx.floor(c, "MN2 VDS", vdd - vsg - v_be,
+                  vdsat(ctx.look.figure("gm_id", NMOS, c, vgs, vdd - vsg - v_be,
+                                        _unit(sized, "MN2"))))
+        ctx.floor(c, "MP2 VSD", vdd - v_be - vgs,
+                  vdsat(ctx.look.figure("gm_id", PMOS, c, vsg, vdd - v_be - vgs, ctx.unit_p)))
+        # every npn13G2 is diode-connected, so its V_CE is its VBE at any supply
+        sized.margins.append((c, "Q1, Q2 V_CE at %.1f V" % stress, v_be, 1.5, False))
+
+
+def _unit(sized, name):
+    return next(d.size for d in sized.devices if d.name == name)
+
+
+def margin_of(entry):
+    corner, what, value, limit, floor = entry
+    return value - limit if floor else limit - value
+
+
+def least(margins):
+    """The entry with the least margin; the first of equals."""
+    if not margins:
+        raise BiasError("no margins to judge")
+    worst = margins[0]
+    for entry in margins[1:]:
+        if margin_of(entry) < margin_of(worst):
+            worst = entry
+    return worst
+
+
+def check(sized):
+    """Refuse a headroom, V_CE or pole miss, naming its point."""
+    missed = ["%s: %s %.3f V against %s %.3f V" % (c, what, value,
+                                                    "floor" if floor else "ceiling", limit)
+              for c, what, value, limit, floor in sized.margins
+              if margin_of((c, what, value, limit, floor)) < 0]
+    for leg in sized.legs.values():
+        for c, hz in leg.pole_hz.items():
+            point = sized.spec.corners.get(c)
+            if point is None or point.process not in POLE_LIMIT_HZ:
+                continue
+            if hz > POLE_LIMIT_HZ[point.process]:
+                missed.append("%s: %s filter pole %.1f kHz above %.0f kHz"
+                              % (c, leg.name, hz / 1e3, POLE_LIMIT_HZ[point.process] / 1e3))
+    if missed:
+        raise BiasError("bias_gen misses %d point(s):\n  %s" % (len(missed), "\n  ".join(missed)))
+
+
+# REPORT
+
+def report(sized):
+    tt = sized.tt
+    i = sized.reference
+    lines = ["reference %.2f uA at %s = VT ln 8 / R1 + VBE / R2 (%.2f + %.2f uA); R1 %.0f ohm, "
+             "R2 %.0f ohm, R2/R1 %.2f from dVBE/dT %.3f mV/K"
+             % (i[tt][0] * 1e6, tt, i[tt][1] * 1e6, i[tt][2] * 1e6, sized.r1_ohm, sized.r2_ohm,
+                sized.r2_ohm / sized.r1_ohm, sized.slope_v_k * 1e3),
+             "reference at every corner: " + ", ".join("%s %.2f uA" % (c, v[0] * 1e6)
+                                                       for c, v in i.items())]
+    for leg in sized.legs.values():
+        unit, scale = ("mA", 1e3) if leg.kind == "current" else ("V", 1.0)
+        lines.append("%s leg (%s): %s; pole %s; filter %.0f kohm, %d x %.2f pF to %s; supply "
+                     "at %.0f kHz %.3g %s (cap cut %.3g %s, budget %.3g %s)"
+                     % (leg.name, leg.output,
+                        ", ".join("%s %.4g %s" % (c, v * scale, unit)
+                                  for c, v in leg.values.items()),
+                        ", ".join("%s %.1f kHz" % (c, hz / 1e3) for c, hz in leg.pole_hz.items()),
+                        leg.filter_ohm / 1e3, leg.caps, leg.filter_pf / leg.caps, leg.rail,
+                        sized.ripple_hz / 1e3, leg.transfer, leg.unit, leg.transfer_open,
+                        leg.unit, leg.budget, leg.unit))
+    worst = least(sized.margins)
+    lines.append("least headroom margin %+.3f V: %s, %s %.3f V against %.3f V"
+                 % (margin_of(worst), worst[0], worst[1], worst[2], worst[3]))
+    lines.append("bias_gen supply %.1f uA at %s (reference, copies and followers; the tail, "
+                 "DAC and CMFB outputs left out)" % (sized.supply_a[tt] * 1e6, tt))
+    return lines
+
+
+# RECORD
+
+def notes(command):
+    return ["bias_gen of rx_mixer: npn13G2 1:8 reference with its start-up, one PMOS copy of PG "
+            "a leg, RC filters on the leg gates, sg13_hv_pmos followers with replicas.",
+            "Written by `%s` from sizing/bias_gen.yaml; change the spec, not this file." % command]
+
+
+def record_data(sized):
+    devices = {}
+    for device in sized.devices:
+        entry = {"model": device.model}
+        entry.update(device.size)
+        entry["instances"] = [device.name]
+        devices[device.name.lower()] = entry
+    legs = {}
+    for leg in sized.legs.values():
+        legs[leg.name] = {"output": leg.output, "kind": leg.kind,
+                          "values": {c: _r(v) for c, v in leg.values.items()},
+                          "pole_khz": {c: _r(hz / 1e3) for c, hz in leg.pole_hz.items()},
+                          "supply_transfer": _r(leg.transfer),
+                          "supply_transfer_open": _r(leg.transfer_open),
+                          "supply_budget": _r(leg.budget), "unit": leg.unit}
+    return {"cell": "bias_gen", "kit": sizing.KIT,
+            "bias": {"vdd_v": sized.spec["supply.vdd_v"],
+                     "reference_ua": _r(sized.reference[sized.tt][0] * 1e6),
+                     "ripple_hz": sized.ripple_hz},
+            "targets": {}, "devices": devices, "legs": legs,
+            "nets": {device.name: list(device.nodes) for device in sized.devices}}
+
+
+def _r(value, digits=4):
+    if value == 0:
+        return 0.0
+    return float("%.*g" % (digits, value))

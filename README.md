@@ -38,6 +38,7 @@ fails on any property error: `make lvs-kit` runs it on every cell (design review
     lean-bias tables --device npn13G2 --corners tt,ss,ff   # also sg13_hv_nmos, sg13_hv_pmos, rppd
     lean-bias size mixer --spec specs/rx_mixer_2g4.yaml     # sizing record, legs and schematic
     lean-bias size mixer --check                            # exit 1 when a committed one differs
+    lean-bias size bias --legs tail,dac,cmfb --ripple 1MHz  # bias_gen from sizing/legs.yaml
     lean-bias predict gilbert_core [--against VALUES_CSV ...] [--extracted NETLIST]
                                                             # hand analysis at the locked corners
     lean-bias explain mixer                                 # each prediction beside simulation
@@ -65,7 +66,7 @@ build/explain/gain.png.
     benches/     ngspice decks, one a bench
     signoff/     rx_mixer.toml, rx_mixer.limits.toml (the locked specification), pending
     studies/     short simulations behind review findings
-    doc/         the design review table, the analysis note, the sizing note, the cell report,
+    doc/         the design review table, the analysis note, the sizing note, the cell reports,
                  the budget
     tests/       pytest; tests/cases (own inputs), tests/faults (patches, each a deliberate test bug)
 
@@ -74,7 +75,8 @@ build/explain/gain.png.
 | cell | drawn | DRC (kit deck) | signoff lvs, pex | kit LVS | bench |
 |---|---|---|---|---|---|
 | gilbert_core | yes | clean | pass ("rc"); P/N balance within 1.01 % | match | core_gain, core_balance (project stretch rows) |
-| bias_gen, dac, cmfb, rx_mixer | no | | | | |
+| bias_gen | no (sized; schematic from `size bias`) | | | | schematic legs within 2 % of `size bias` (pytest); the bias_gen note |
+| dac, cmfb, rx_mixer | no | | | | |
 
 Conversion gain of gilbert_core alone (bench-side 2 mA tail, LO 0.316 V peak at 2.400 GHz,
 RF 1 mV peak at 2.401 GHz, IF 1 MHz), after extraction with parasitics = "rc", from

@@ -61,6 +61,8 @@ for a step of a MOS DC sweep. Before the crossings the four took 3.5, 3.0, 7.7 a
 | pytest: studies/review4/run.sh (4 decks) | gilbert_core schematic | case 2 transient 51 008, .op/.ac, two 1 ns runs of 12 us | | about 50 (wall) |
 | pytest: studies/wire_r/run.py | gilbert_core schematic, plain and with wire R | 2 x 51 008 | | about 24 (wall, 2 runs in parallel) |
 | make build: `size mixer --check` | none (table lookups, 252 stack points a pass) | | | about 12 (one core) |
+| make build: `size bias --check` | none (table lookups at 7 corners and crossings) | | | about 9 (one core) |
+| pytest: tests/test_bias_bench.py, bias_gen schematic | .op and .ac at tt, ss_hot, ff_cold, ss_cold; one .ac of the tail filter | 5 runs | | about 8 (3 runs in parallel) |
 | make explain and pytest: tests/test_explain.py, tests/test_stack.py | gilbert_core schematic, .op | 3 + 2 .op runs | | under 2 |
 | pytest: tests/test_size_mixer.py | none (three sizer runs) | | | about 45 |
 

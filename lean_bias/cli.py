@@ -144,14 +144,7 @@ def _size(args: argparse.Namespace) -> int:
                               "sizing/gilbert_core.yaml")
     sch_rel = "xschem/gilbert_core.sch"
     if args.check:
-        diffs = []
-        for rel, text in texts.items():
-            path = root / rel
-            old = _read_kept(path) if path.is_file() else ""
-            if old != text:
-                diffs.append("".join(difflib.unified_diff(
-                    old.splitlines(keepends=True), text.splitlines(keepends=True),
-                    fromfile="a/" + rel, tofile="b/" + rel)))
+        diffs = _diffs(root, texts)
         diffs.append(xschem.check(root / sch_rel, record, label=sch_rel))
         diffs = [d for d in diffs if d]
         if diffs:
@@ -191,14 +184,7 @@ def _size_bias(args: argparse.Namespace) -> int:
              "xschem/bias_gen.sym": schematic.symbol(bias.PINS)}
     sizing.from_data(yaml.safe_load(record), "sizing/bias_gen.yaml")
     if args.check:
-        diffs = []
-        for rel, text in texts.items():
-            path = root / rel
-            old = _read_kept(path) if path.is_file() else ""
-            if old != text:
-                diffs.append("".join(difflib.unified_diff(
-                    old.splitlines(keepends=True), text.splitlines(keepends=True),
-                    fromfile="a/" + rel, tofile="b/" + rel)))
+        diffs = [d for d in _diffs(root, texts) if d]
         if diffs:
             sys.stdout.write("".join(diffs))
             print("size bias: the committed record or schematic differ from what it writes; run "
@@ -211,6 +197,19 @@ def _size_bias(args: argparse.Namespace) -> int:
             fh.write(text)
         print("size bias: wrote %s" % rel)
     return 0
+
+
+def _diffs(root: Path, texts: dict) -> list:
+    """A unified diff a file whose committed text differs from the one given."""
+    out = []
+    for rel, text in texts.items():
+        path = root / rel
+        old = _read_kept(path) if path.is_file() else ""
+        if old != text:
+            out.append("".join(difflib.unified_diff(
+                old.splitlines(keepends=True), text.splitlines(keepends=True),
+                fromfile="a/" + rel, tofile="b/" + rel)))
+    return out
 
 
 def _read_kept(path) -> str:

@@ -79,5 +79,6 @@ ngspice in one signoff run: about 112 core-seconds of the 80 core-minutes the pl
 | mirrored routes and the balance check (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 180 s | 313 passed, 3 xfailed (listed misses) in 99 s | SIGNOFF OPEN, spec 20 s, drc 5 s, faults 6 s |
 | the same with the two-core core_balance deck (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 194 s | 313 passed, 3 xfailed (listed misses) in 99 s | SIGNOFF OPEN, spec 35 s, drc 6 s, faults 7 s |
 | sizer accuracy: quad pair, extracted wiring, crossings, written bench bias (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 426 s | 370 passed, 3 xfailed (listed misses) in 219 s | SIGNOFF OPEN, spec 77 s, drc 11 s, faults 17 s |
+| bias_gen sized and its schematic benched (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 387 s | 394 passed, 5 xfailed (listed misses) in 200 s | SIGNOFF OPEN |
 
 The plan's bound: 30 min on 8 cores, 60 min on 2 cores.

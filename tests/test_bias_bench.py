@@ -104,10 +104,6 @@ def test_tail_filter_pole_against_an_ac(sized, bench):
     assert bench["pole"]["pole_hz"] == pytest.approx(sized.legs["tail"].pole_hz["tt"], rel=0.10)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:bias:supply_transfer: the hand supply transfer of the dac leg, "
-                   "without the 45 fF of wiring the schematic lacks, lies more than 3 dB under "
-                   "the schematic's .ac at 1 MHz")
 def test_dac_supply_transfer_within_3_db(sized, bench):
     leg = sized.legs["dac"]
     unit_a = bias.read_legs(ROOT / "sizing" / "legs.yaml")["dac"]["unit_ua"] * 1e-6
@@ -116,4 +112,14 @@ def test_dac_supply_transfer_within_3_db(sized, bench):
                                                 leg.filter_pf * 1e-12, 0.0, sized.ripple_hz)
     simulated = bench["tt"]["rep_1m"]
     print("dac leg at 1 MHz: simulated %.3g A/V, predicted %.3g A/V" % (simulated, predicted))
+    assert abs(20 * math.log10(simulated / predicted)) <= 3.0
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss:bias:supply_transfer: the hand supply transfer of the tail leg "
+                   "lies 5 dB under the schematic's .ac at 1 MHz, tt")
+def test_tail_supply_transfer_within_3_db(sized, bench):
+    predicted = sized.legs["tail"].transfer
+    simulated = bench["tt"]["tail_1m"]
+    print("tail leg at 1 MHz: simulated %.3g A/V, predicted %.3g A/V" % (simulated, predicted))
     assert abs(20 * math.log10(simulated / predicted)) <= 3.0

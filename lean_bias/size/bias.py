@@ -204,6 +204,20 @@ def oxide_capacitance_f_um2(model):
     return 3.9 * 8.854e-12 / float(m.group(1)) * 1e-12
 
 
+def overlap_capacitance_f_um(model):
+    """Gate overlap and fringe capacitance a um of width of an HV MOS: lov Cox + cfrw, from
+    the kit's parameters at pre_layout = 1 and one finger."""
+    path = os.path.join(kit.models_dir(), "sg13g2_moshv_parm.lib")
+    with open(path, encoding="latin-1") as fh:
+        text = fh.read()
+    start = text.find("sg13g2_hv_%s" % model[-4:])
+    lov = re.search(r"\blov\s*=\s*'([0-9.eE+-]+)", text[start:])
+    cfrw = re.search(r"\bcfrw\s*=\s*'pre_layout \* ([0-9.eE+-]+)/ng'", text[start:])
+    if not lov or not cfrw:
+        raise BiasError("%s: no lov or cfrw of %s" % (path, model))
+    return float(lov.group(1)) * 1e6 * oxide_capacitance_f_um2(model) + float(cfrw.group(1)) * 1e-6
+
+
 def vdsat(gm_id):
     return 2.0 / gm_id
 
@@ -292,6 +306,13 @@ def size(spec, legs_file, devices, asked=LEGS, ripple_hz=1e6):
     step = 0.01
     higher = reference_at(devices, look, tt, tt, ratio, r1, r2, unit_p, unit_n, vdd + step)
     sensitivity = (higher[0] - reference[tt][0]) / step / reference[tt][0]
+
+    # PG holds its VSG through MP1's 1/gm, and the copies' gate-drain overlap pulls it towards
+    # their drains; at the ripple frequency that adds a quadrature part to every copy's current.
+    lf = legs_file
+    copies = 4 + sum(2 + 2 * lf[name]["follower_ua"] / lf["reference_ua"] for name in FOLLOWERS)
+    c_gd = copies * unit_p["w_um"] * overlap_capacitance_f_um(PMOS)
+    sensitivity = complex(sensitivity, 2 * math.pi * ripple_hz * c_gd / reference[tt][0])
     parts = [Device("MP1", PMOS, ("PG", "PG", "VDD", "VDD"), dict(unit_p)),
              Device("MP2", PMOS, ("NG", "PG", "VDD", "VDD"), dict(unit_p)),
              Device("MN1", NMOS, ("NG", "NG", "A", "VSS"), dict(unit_n)),
@@ -336,7 +357,7 @@ class Context:
     ripple_hz: float
     parts: list
     margins: list
-    sensitivity: float = 0.0   # d(PG's current)/dVDD over the current, 1/V, tt
+    sensitivity: complex = 0j  # PG's current ripple over the current a volt of VDD, tt
     copies: dict = field(default_factory=dict)   # corner -> PMOS copy currents
 
     def __post_init__(self):
@@ -431,8 +452,8 @@ def _tail(ctx):
     vsd = ctx.spec["supply.vdd_v"] - diode_in[tt]
     ripple = feed[tt] * (ctx.sensitivity
                          + look.figure("gds_id", PMOS, tt, ctx.vsg_ref(tt), vsd, feed_size))
-    leg.transfer = ratio * ripple * ctx.attenuation(leg)
-    leg.transfer_open = ratio * ripple
+    leg.transfer = ratio * abs(ripple) * ctx.attenuation(leg)
+    leg.transfer_open = ratio * abs(ripple)
     return leg
 
 
@@ -534,8 +555,8 @@ def _cmfb(ctx):
     ripple = feed[tt] * drop * (
         ctx.sensitivity + look.figure("gds_id", PMOS, tt, ctx.vsg_ref(tt), feed_vsd, ctx.unit_p)
         + look.figure("gds_id", NMOS, tt, gate, vdd - lf["load_drop_v"], diode))
-    leg.transfer = ripple * ctx.attenuation(leg)
-    leg.transfer_open = ripple
+    leg.transfer = abs(ripple) * ctx.attenuation(leg)
+    leg.transfer_open = abs(ripple)
     return leg
 
 
@@ -595,8 +616,8 @@ def _follower(name, pin, tag):
         vsg_f = look.vgs(PMOS, tt, i_f, follower, None)
         ripple_s = feed_s[tt] * look.figure("gds_id", PMOS, tt, vsg, vdd - lf["v"], source_size) \
             / (i_f * look.figure("gm_id", PMOS, tt, vsg_f, lf["v"], follower))
-        leg.transfer = ripple_x * ctx.attenuation(leg) + ripple_s
-        leg.transfer_open = ripple_x + ripple_s
+        leg.transfer = abs(ripple_x) * ctx.attenuation(leg) + abs(ripple_s)
+        leg.transfer_open = abs(ripple_x) + abs(ripple_s)
         return leg
     return build
 

@@ -96,16 +96,19 @@ twice the predicted value (6 dB), so a cut filter cap must fail it.
 
 | leg | predicted at 1 MHz, tt | with its cap cut | schematic .ac, tt |
 |---|---|---|---|
-| tail | 3.64 uA/V | 52.1 uA/V | 9.47 uA/V |
-| dac, full scale | 2.35 uA/V (1.39 uA/V without the 45 fF of wiring) | 30.7 uA/V | 2.13 uA/V |
-| cmfb drop | 3.94 mV/V | 56.4 mV/V | |
-| VB_LO | 8.52 mV/V | 114 mV/V | 15.3 mV/V |
-| VB_RF | 5.41 mV/V | 72.3 mV/V | |
+| tail | 5.29 uA/V | 75.7 uA/V | 9.47 uA/V |
+| dac, full scale | 1.76 uA/V (1.61 uA/V without the 45 fF of wiring) | 23.0 uA/V | 2.13 uA/V |
+| cmfb drop | 4.57 mV/V | 65.4 mV/V | |
+| VB_LO | 10.8 mV/V | 146 mV/V | 15.3 mV/V |
+| VB_RF | 7.18 mV/V | 97.7 mV/V | |
 
-- The hand transfer takes the reference's own supply sensitivity from its DC equation and each
-  copy's gds from the tables, then the filter's attenuation. Against the schematic's .ac it reads
-  3.7 dB low on the dac leg (tolerance 3 dB), 8.3 dB low on the tail and 5.1 dB low on VB_LO. We
-  have not yet found the path that carries the rest. Listed as miss:bias:supply_transfer.
+- The hand transfer starts from the reference's own supply sensitivity, taken from its DC
+  equation, and each copy's gds from the tables. It then adds the ripple that the copies'
+  gate-drain overlap puts on PG, through MP1's 1/gm. In the schematic, PG moves 3.9 mV/V
+  against VDD at 100 Hz and 11.8 mV/V at 1 MHz. Last comes the filter's attenuation.
+- The dac leg agrees within 3 dB: 1.61 against 2.13 uA/V, 2.4 dB (tests/test_bias_bench.py).
+  The tail leg reads 5.0 dB low and VB_LO 3.0 dB low, so some capacitance at PG or NG is still
+  missing from the equation. Listed as miss:bias:supply_transfer.
 - The dac leg is the one the budget was written around: 2 uA/V of full-scale ripple for 55 dB
   PSRR at codes +/-15. The schematic gives 2.13 uA/V at tt with no wiring on the gate line.
 - The replica's drain in the bench moves with VDD, as the DAC outputs do under their loads. An

@@ -174,6 +174,10 @@ def _size_bias(args: argparse.Namespace) -> int:
                       bias.parse_hz(args.ripple))
     for line in sized.lines:
         print(line)
+    level, margin = bias.core_stack(sized, sizing.load(root / "sizing" / "gilbert_core.yaml"),
+                                    devices)
+    print("the core's stack on these VB_LO, VB_RF and CMFB drops: worst margin %+.3f V (%s) at %s"
+          % (margin.margin_v, margin.what, level.point))
     command = "lean-bias size bias --spec %s --legs %s --ripple %s" % (args.spec, args.legs,
                                                                        args.ripple)
     record = yaml.safe_dump(bias.record_data(sized), sort_keys=False, default_flow_style=None,

@@ -168,3 +168,26 @@ def test_gate_line_ripple_by_hand():
     through = 0.01 / (2 * 3.141592653589793 * 1e6 * 40e3 * 50e-12)
     assert u == pytest.approx(abs(complex(through, -divider)), rel=0.02)
     assert bias.gate_line_ripple(0.01, 40e3, 0.0, 0.0, 1e6) == pytest.approx(0.01)
+
+
+# THE CORE'S STACK ON BIAS_GEN'S LEVELS
+
+def test_core_stack_on_the_predicted_levels(sized, table_dir):
+    devices = stack.TableDevices(sized.spec.corners, table_dir, sized.spec.crossings)
+    record = sizing.load(ROOT / "sizing" / "gilbert_core.yaml")
+    level, margin = bias.core_stack(sized, record, devices)
+    assert margin.margin_v > 0
+
+    # VB_LO raised everywhere by just more and just less than the quad floor's least margin
+    quad = min(m.margin_v for lv in bias.core_levels(sized, record, devices) for m in lv.margins
+               if m.what == "quad V_CE" and m.floor)
+    for step, refused in ((quad + 0.002, True), (quad - 0.002, False)):
+        doctored = copy.copy(sized)
+        doctored.legs = copy.deepcopy(sized.legs)
+        doctored.legs["vb_lo"].values = {c: v + step
+                                         for c, v in sized.legs["vb_lo"].values.items()}
+        if refused:
+            with pytest.raises(BiasError, match="quad V_CE"):
+                bias.core_stack(doctored, record, devices)
+        else:
+            bias.core_stack(doctored, record, devices)

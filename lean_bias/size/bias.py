@@ -1,13 +1,16 @@
 import math
 import os
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import yaml
 from scipy.optimize import brentq
 
 from .. import kit, sizing
+from ..analysis import stack
+from ..analysis.dac import unit_current
 from ..analysis.switching import BOLTZMANN, CHARGE, ZERO_CELSIUS
+from .mixer import stack_points
 
 LEGS = ("tail", "dac", "cmfb")
 FOLLOWERS = ("vb_lo", "vb_rf")
@@ -809,3 +812,44 @@ def _r(value, digits=4):
     if value == 0:
         return 0.0
     return float("%.*g" % (digits, value))
+
+
+# THE CORE'S STACK ON THESE LEVELS
+
+def core_stack(sized, core_record, devices):
+    """(worst level, margin) of core_levels; a miss is refused, naming its points."""
+    levels = core_levels(sized, core_record, devices)
+    missed = stack.misses(levels)
+    if missed:
+        lines = ["%s: %s" % (point, margin) for point, margin in missed]
+        raise BiasError("the core's stack on bias_gen's levels misses %d point(s):\n  %s"
+                        % (len(missed), "\n  ".join(lines)))
+    return stack.worst(levels)
+
+
+def core_levels(sized, core_record, devices):
+    """The core's stack at every point of `size mixer`, with VB_LO, VB_RF and the CMFB's drop
+    at each corner and crossing as this sizing predicts them."""
+    spec = sized.spec
+    bias_of = core_record.bias
+    groups = core_record.groups
+    design = stack.Design(
+        vb_lo_v=bias_of["vb_lo_v"], vb_rf_v=bias_of["vb_rf_v"],
+        load_drop_v=spec["core.load_drop_v"],
+        unit_a=unit_current(spec["dac.range_pct"] / 100, spec["core.tail_ma"] * 1e-3,
+                            spec["dac.codes"]),
+        lo_peak_v=spec["signals.lo_peak_v"], sense_ohm=spec["cmfb.sense_kohm"] * 1e3,
+        nx_quad=groups["quad"].size["Nx"], units_quad=len(groups["quad"].instances) // 4,
+        nx_input=groups["input"].size["Nx"], units_input=len(groups["input"].instances) // 2,
+        sigma=spec["bias.reference_sigma_pct"] / 100, follower_l_um=spec["bias.follower_l_um"],
+        follower_gm_id=spec["bias.follower_gm_id"], source_gm_id=spec["bias.source_gm_id"])
+    levels = []
+    for point in stack_points(spec):
+        c = point.corner
+        drop = sized.legs["cmfb"].values[c] if "cmfb" in sized.legs else design.load_drop_v
+        here = replace(design, vb_lo_v=sized.legs["vb_lo"].values[c],
+                       vb_rf_v=sized.legs["vb_rf"].values[c], load_drop_v=drop)
+        rl = devices.resistance(c, groups["rl"].size["w_um"], groups["rl"].size["l_um"])
+        re = devices.resistance(c, groups["re"].size["w_um"], groups["re"].size["l_um"])
+        levels.append(stack.level(here, point, rl, re, devices))
+    return levels

@@ -84,8 +84,10 @@ tests/test_bias_bench.py in the pytest of this landing:
   Without them the first sizing read 5 % low, because MN2's larger VDS lifts B 3 mV above A
   (54 mV across R1).
 - The legs follow the reference over the corners, about +/-11 %. VB_LO spans 2.327 to 2.367 V
-  over the corners and crossings, against the 2.35 V that `size mixer` judged the stack at. The
-  stack does not take these figures yet.
+  over the corners and crossings, against the 2.35 V that `size mixer` judged the stack at.
+  `size bias` therefore runs the core's stack again on its own VB_LO, VB_RF and CMFB drop at
+  each corner and crossing, and refuses a miss. The worst margin is +0.031 V (input V_CE,
+  ff_cold, code -15, LO crossing, 3.3 V, -2 sigma), against +0.041 V on the ideal levels.
 - Reference drift between ss_cold (-40 C) and ss_hot (85 C): the schematic gives -8 ppm/C and
   the hand sum -93 ppm/C (1.1 % over 125 C). Listed as miss:bias:reference_drift.
 

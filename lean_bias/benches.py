@@ -21,6 +21,7 @@ BIAS = {"vb_lo": ("vb_lo_v", 1.0), "vb_rf": ("vb_rf_v", 1.0), "i_tail": ("i_tail
 
 # Lines around the bias that `lean-bias size mixer` writes
 BIAS_BEGIN = "* bias written by `lean-bias size mixer"
+BIAS_BEGIN_BIAS_GEN = "* bias written by `lean-bias size bias"
 BIAS_END = "* end of the written bias"
 
 
@@ -74,32 +75,32 @@ def check_bias(deck_text, record, rel_tol=1e-9):
     return params
 
 
-def bias_block(params, spec_path):
+def bias_block(params, spec_path, begin=BIAS_BEGIN, options=""):
     """The written bias of a deck: the marker lines around one .param line a parameter."""
-    lines = ["%s --spec %s`; change the spec, not these lines" % (BIAS_BEGIN, spec_path)]
+    lines = ["%s --spec %s%s`; change the spec, not these lines" % (begin, spec_path, options)]
     lines += [".param %s = %s" % item for item in params.items()]
     lines.append(BIAS_END)
     return "\n".join(lines) + "\n"
 
 
-def bias_span(text, path="<deck>"):
-    """Indexes of the BIAS_BEGIN and BIAS_END lines of a deck (from 0)."""
+def bias_span(text, path="<deck>", begin=BIAS_BEGIN):
+    """Indexes of the begin and BIAS_END lines of a deck (from 0)."""
     lines = text.splitlines()
-    begins = [i for i, line in enumerate(lines) if line.startswith(BIAS_BEGIN)]
+    begins = [i for i, line in enumerate(lines) if line.startswith(begin)]
     ends = [i for i, line in enumerate(lines) if line.rstrip() == BIAS_END]
     if len(begins) != 1 or len(ends) != 1:
         raise BenchError("%s: needs one line starting %r and one line %r, has %d and %d"
-                         % (path, BIAS_BEGIN, BIAS_END, len(begins), len(ends)))
+                         % (path, begin, BIAS_END, len(begins), len(ends)))
     if ends[0] < begins[0]:
         raise BenchError("%s: line %d %r comes before line %d, the start of the written bias"
                          % (path, ends[0] + 1, BIAS_END, begins[0] + 1))
     return begins[0], ends[0]
 
 
-def set_bias(text, block, path="<deck>"):
-    """`text` with the lines from BIAS_BEGIN to BIAS_END replaced by `block`; every other
+def set_bias(text, block, path="<deck>", marker=BIAS_BEGIN):
+    """`text` with the lines from the marker to BIAS_END replaced by `block`; every other
     byte is kept."""
-    begin, end = bias_span(text, path)
+    begin, end = bias_span(text, path, marker)
     lines = text.splitlines(keepends=True)
     return "".join(lines[:begin]) + block + "".join(lines[end + 1:])
 

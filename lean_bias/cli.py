@@ -186,6 +186,12 @@ def _size_bias(args: argparse.Namespace) -> int:
              % (command, record),
              "xschem/bias_gen.sch": schematic.text(sized.devices, bias.PINS, bias.notes(command)),
              "xschem/bias_gen.sym": schematic.symbol(bias.PINS)}
+    deck_rel = "benches/bias_gen.sp"
+    block = benches.bias_block(bias.bench_params(sized, legs), args.spec,
+                               benches.BIAS_BEGIN_BIAS_GEN,
+                               " --legs %s --ripple %s" % (args.legs, args.ripple))
+    texts[deck_rel] = benches.set_bias(_read_kept(root / deck_rel), block, deck_rel,
+                                       benches.BIAS_BEGIN_BIAS_GEN)
     sizing.from_data(yaml.safe_load(record), "sizing/bias_gen.yaml")
     if args.check:
         diffs = [d for d in _diffs(root, texts) if d]

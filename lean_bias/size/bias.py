@@ -779,6 +779,13 @@ def report(sized):
 
 # RECORD
 
+def bench_params(sized, legs_file):
+    """The .param values of the bias bench that follow this sizing."""
+    unit = next(d.size for d in sized.devices if d.name == "MPDD")
+    return {"tail_v": repr(legs_file["tail"]["node_v"]), "dac_w": "%gu" % unit["w_um"],
+            "dac_l": "%gu" % unit["l_um"], "dac_ng": str(unit["ng"])}
+
+
 def notes(command):
     return ["bias_gen of rx_mixer: npn13G2 1:8 reference with its start-up, one PMOS copy of PG "
             "a leg, RC filters on the leg gates, sg13_hv_pmos followers with replicas.",

@@ -330,6 +330,10 @@ def _parser() -> argparse.ArgumentParser:
                    help="schematic netlist of gilbert_core")
     p.add_argument("--extracted", default=wiring.EXTRACTED, metavar="NETLIST",
                    help="signoff's rc netlist of gilbert_core, for the gain with its wiring")
+    p.add_argument("--bias-bench", default="benches/bias_gen.sp",
+                   help="the bias bench, run on bias_gen's schematic at each corner")
+    p.add_argument("--bias-netlist", default="build/netlist/bias_gen.spice",
+                   help="bias_gen's schematic netlist")
     p.add_argument("--work", default="build/explain", help="folder of the .op runs")
     p.add_argument("--png", default="build/explain/gain.png", help="chart of the gains")
     p.add_argument("--root", default=".", metavar="DIR", help="project root (default: .)")

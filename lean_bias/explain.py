@@ -6,6 +6,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import yaml
+
 from . import kit, sizing
 from .analysis import core, wiring
 from .ngspice import Job, run_all
@@ -285,6 +287,38 @@ def simulate(record, units, corner_names, netlist, work, limits=kit.LIMITS):
     return out
 
 
+# BIAS_GEN ON ITS SCHEMATIC
+
+# printed figure -> (leg of sizing/bias_gen.yaml, unit, scale from the record's SI value)
+LEG_FIGURES = {"i_tail_ma": ("tail", "mA", 1e3), "dac_fs_ua": ("dac", "uA", 1e6),
+               "cmref_drop_v": ("cmfb", "V", 1.0), "vblo_v": ("vb_lo", "V", 1.0),
+               "vbrf_v": ("vb_rf", "V", 1.0)}
+LEG_TOLERANCE = 0.10
+
+
+def bias_deck(corner, bench, netlist):
+    """The bias bench with what signoff would supply: the models, the corner and the cell."""
+    with open(bench) as fh:
+        title, rest = fh.read().split("\n", 1)
+    head = [kit.library_line("sg13_hv_nmos", corner), kit.library_line("npn13G2", corner),
+            kit.library_line("rppd", corner), cap_line(corner), ".temp %g" % corner.temp_c,
+            ".param vdd=%g" % corner.vdd_v, ".include %s" % os.path.abspath(netlist)]
+    return "%s\n%s\n%s" % (title, "\n".join(head), rest)
+
+
+def bias_figures(logs, legs):
+    """Figures of each leg: corner -> log of the bias bench; legs: sizing/bias_gen.yaml's."""
+    figures = []
+    for corner, log in logs.items():
+        printed = parse_op(log, list(LEG_FIGURES), corner)
+        for name, (leg, unit, scale) in LEG_FIGURES.items():
+            if leg not in legs or corner not in legs[leg].get("values", {}):
+                raise ExplainError("sizing/bias_gen.yaml has no %s value at %s" % (leg, corner))
+            figures.append(Figure(corner, "%s leg" % leg, unit, legs[leg]["values"][corner] * scale,
+                                  printed[name], LEG_TOLERANCE, relative=True))
+    return figures
+
+
 # PREDICTION BESIDE SIMULATION
 
 def corner_figures(corner, point, gain_db, op, units, extracted=None):
@@ -372,6 +406,13 @@ def command(args):
     for name in names:
         figures += corner_figures(name, points[name], gains[name], ops[name], units,
                                   wired[name])
+    with open(root / "sizing" / "bias_gen.yaml") as fh:
+        legs = yaml.safe_load(fh)["legs"]
+    jobs = [Job("bias_" + name, bias_deck(locked[name], root / args.bias_bench,
+                                          root / args.bias_netlist),
+                os.path.join(root / args.work, "bias_" + name)) for name in names]
+    logs = run_all(jobs)
+    figures += bias_figures({name: logs["bias_" + name] for name in names}, legs)
     for figure in figures:
         print(figure.line())
     png = plot_gains({name: (points[name].gain_db, wired[name].gain_db, gains[name])

@@ -210,3 +210,30 @@ def test_report_of_another_netlist_fails(tmp_path):
     report.write_text(json.dumps({"figures": {}}))
     with pytest.raises(explain.ExplainError, match="no inputs"):
         explain.check_inputs(report, tmp_path, ("bench.sp",))
+
+
+# BIAS_GEN LEGS
+
+LEG_LOG = ("i_tail_ma = 1.5\ndac_fs_ua = 272.7\ncmref_drop_v = 0.9\nvblo_v = 2.35\n"
+           "vbrf_v = 1.69\n")
+LEG_VALUES = {"tail": {"values": {"tt": 1.5e-3 * 1.1}}, "dac": {"values": {"tt": 272.7e-6}},
+              "cmfb": {"values": {"tt": 0.9}}, "vb_lo": {"values": {"tt": 2.35}},
+              "vb_rf": {"values": {"tt": 1.69}}}
+
+
+def test_leg_figures_just_past_10_pct():
+    legs = {leg: {"values": dict(entry["values"])} for leg, entry in LEG_VALUES.items()}
+    legs["tail"]["values"]["tt"] = 1.5e-3 * 1.099
+    figures = explain.bias_figures({"tt": LEG_LOG}, legs)
+    assert all(figure.within for figure in figures) and len(figures) == 5
+    legs["tail"]["values"]["tt"] = 1.5e-3 * 1.101
+    tail = [f for f in explain.bias_figures({"tt": LEG_LOG}, legs) if f.name == "tail leg"][0]
+    assert not tail.within
+
+
+def test_leg_figures_missing_fail():
+    with pytest.raises(ExplainError, match="vbrf_v"):
+        explain.bias_figures({"tt": LEG_LOG.replace("vbrf_v = 1.69\n", "")}, LEG_VALUES)
+    legs = {leg: entry for leg, entry in LEG_VALUES.items() if leg != "dac"}
+    with pytest.raises(ExplainError, match="no dac value at tt"):
+        explain.bias_figures({"tt": LEG_LOG}, legs)

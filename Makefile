@@ -28,9 +28,8 @@ export PDK_ROOT PYTHON_EXE
 # The kit of this project; the machine's default $PDK names another kit.
 export PDK := ihp-sg13g2
 
-CELLS := gilbert_core
-# Cells with a schematic and no layout yet
-SCHEMATIC_CELLS := $(CELLS) bias_gen
+CELLS := gilbert_core bias_gen
+SCHEMATIC_CELLS := $(CELLS)
 TABLE_DEVICES := sg13_hv_nmos sg13_hv_pmos npn13G2 rppd
 TABLE_SOURCES := lean_bias/tables.py lean_bias/kit.py lean_bias/ngspice.py lean_bias/benches.py \
     lean_bias/spec.py signoff/rx_mixer.limits.toml specs/rx_mixer_2g4.yaml
@@ -75,7 +74,8 @@ build/netlist/%.cdl: build/netlist/%.spice install
 
 layouts: $(foreach c,$(CELLS),build/gds/$(c).gds)
 
-build/gds/%.gds: layout/%.py sizing/%.yaml lean_bias/layout/draw.py lean_bias/sizing.py
+build/gds/%.gds: layout/%.py sizing/%.yaml lean_bias/layout/draw.py lean_bias/layout/place.py \
+    lean_bias/sizing.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONPATH=$(CURDIR) klayout -zz -r $< \
 	    -rd root=$(CURDIR) -rd out=$(CURDIR)/$@

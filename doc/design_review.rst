@@ -228,9 +228,10 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
        to VSS a budget term, below 45 fF for the dac leg
      - the bias bench's dac-leg supply row on extracted bias_gen, with the gate line's
        capacitance to VSS read from the rc netlist
-     - partly: the bias_gen record from ``lean-bias size bias`` places the plates so, and the
-       sizer budgets 45 fF of gate line to VSS in the dac-leg cap; the bias bench waits for
-       the bias_gen layout
+     - partly: the layout puts the gate line on the top plates and VDD on the Metal5 bottom
+       plates, and the sizer budgets 45 fF in the dac-leg cap; the extracted gate line has
+       68.2 fF to VSS (miss:bias:dac_gate_line_c), and the bias bench reads 6.2 uA/V of
+       full-scale ripple at tt against the sizer's 3.5 uA/V budget
    * - R27 filter-cap faults
      - with the dac cap open spec:psrr stays at 42.4 to 54.0 dB; spec:psrr_mc would need about
        1.8 mA/V of tail ripple at 3 mV of quad offset, against about 1 %/V from an unfiltered mirror
@@ -238,8 +239,9 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - the bias bench prints each leg's supply transfer at 1 MHz on bias_gen, project rows hold
        it to the sizer's budget, and the two faults fail those rows
      - open_filter_cap and open_tail_filter_cap on the leg rows
-     - waits: both faults wait for the bias_gen layout; spec:psrr and spec:psrr_mc are listed
-       misses with these figures
+     - waits: the layout and the bias bench exist, but the leg supply rows are stretch rows
+       above their budgets, so neither fault has a binding row to fail yet; spec:psrr and
+       spec:psrr_mc are listed misses with these figures
    * - R28 CMFB pair
      - T = G x 449 ohm: 40 dB needs G >= 0.223 S, 15 to 19 mA at the tables' highest gm/ID; at
        1.16 mA T is at most 7.9 (18 dB)

@@ -10,6 +10,7 @@ deck's reader takes:
     XQ1A c b e s npn13G2 Nx=2            -> Q1A c b e s npn13G2 le=900e-9 we=70e-9 Nx=2 m=1
     XRL1 p m body rppd w=.. l=.. m=1 b=0 -> RL1 p m body rppd w=.. l=.. b=0 m=1
     XC1 a b cap_cmim w=.. l=.. m=1       -> C1 a b cap_cmim w=.. l=.. m=1
+    XMP1 d g s b sg13_hv_pmos w=.. l=.. ng=.. m=1 -> MP1 d g s b sg13_hv_pmos w=.. l=.. ng=.. m=1
 
 Every other line is kept as it is.
 """
@@ -21,9 +22,13 @@ KIT = {
     "npn13G2": ("Q", 4, ["Nx", "m"], "le=900e-9 we=70e-9"),
     "rppd": ("R", 3, ["w", "l", "b", "m"], ""),
     "cap_cmim": ("C", 2, ["w", "l", "m"], ""),
+    "sg13_hv_nmos": ("M", 4, ["w", "l", "ng", "m"], ""),
+    "sg13_hv_pmos": ("M", 4, ["w", "l", "ng", "m"], ""),
 }
 DEFAULTS = {"m": "1", "b": "0", "Nx": "1"}
-REQUIRED = {"npn13G2": ["Nx"], "rppd": ["w", "l"], "cap_cmim": ["w", "l"]}
+DEFAULTS["ng"] = "1"
+REQUIRED = {"npn13G2": ["Nx"], "rppd": ["w", "l"], "cap_cmim": ["w", "l"],
+            "sg13_hv_nmos": ["w", "l"], "sg13_hv_pmos": ["w", "l"]}
 
 
 class NetlistError(ValueError):

@@ -26,6 +26,17 @@ def test_cap_cmim():
         "C1 A S cap_cmim w=2.577e-05 l=2.577e-05 m=1"
 
 
+def test_hv_mos_lines():
+    assert one("XMP1 A B C C sg13_hv_pmos w=5.505e-05 l=2e-06 ng=6 m=1") == \
+        "MP1 A B C C sg13_hv_pmos w=5.505e-05 l=2e-06 ng=6 m=1"
+    assert one("XMN1 A A B S sg13_hv_nmos w=1e-05 l=2e-06") == \
+        "MN1 A A B S sg13_hv_nmos w=1e-05 l=2e-06 ng=1 m=1"
+    with pytest.raises(NetlistError, match="has no l"):
+        one("XMN1 A A B S sg13_hv_nmos w=1e-05")
+    with pytest.raises(NetlistError, match="3 terminals, not 4"):
+        one("XMN1 A A B sg13_hv_nmos w=1e-05 l=2e-06")
+
+
 def test_name_without_its_letter_gets_one():
     assert one("XD1 A B S rppd w=1e-06 l=1e-06").startswith("RD1 A B S rppd")
 

@@ -191,3 +191,19 @@ def test_core_stack_on_the_predicted_levels(sized, table_dir):
                 bias.core_stack(doctored, record, devices)
         else:
             bias.core_stack(doctored, record, devices)
+
+
+def test_supply_rows_carry_the_record_budgets():
+    import tomllib
+    import yaml
+
+    with open(ROOT / "signoff" / "rx_mixer.toml", "rb") as fh:
+        rows = {row["name"]: row for row in tomllib.load(fh)["spec"]}
+    record = yaml.safe_load((ROOT / "sizing" / "bias_gen.yaml").read_text())
+    scale = {"A/V": 1e6, "V/V": 1e3}
+    for leg, name in (("tail", "bias_tail_supply"), ("dac", "bias_dac_supply"),
+                      ("cmfb", "bias_cmfb_supply"), ("vb_lo", "bias_vblo_supply"),
+                      ("vb_rf", "bias_vbrf_supply")):
+        entry = record["legs"][leg]
+        assert rows[name]["max"] == pytest.approx(entry["supply_budget"] * scale[entry["unit"]],
+                                                  rel=1e-3), name

@@ -125,22 +125,36 @@ def fingers(w_um):
 
 
 def rppd_size(ohm, w_um):
-    """{w_um, l_um, b} of an rppd of `ohm` by the kit formula, each segment at most 40 um."""
+    """{w_um, l_um, b, count} of a chain of `count` equal straight rppd (b = 0) of `ohm` in all,
+    each at most 40 um long. Straight, because the kit's LVS deck reads a bent rppd's length
+    its own way and then fails its property check."""
     if ohm <= sizing.rppd_resistance_ohm(w_um, sizing.RPPD_L_MIN_UM, 0):
         raise BiasError("%.0f ohm is below the shortest rppd at w %g um" % (ohm, w_um))
-    for bends in range(400):
+    for count in range(1, 400):
         lo, hi = sizing.RPPD_L_MIN_UM, 1e4
         for _ in range(80):
             mid = 0.5 * (lo + hi)
-            lo, hi = (mid, hi) if sizing.rppd_resistance_ohm(w_um, mid, bends) < ohm else (lo, mid)
+            lo, hi = (mid, hi) if count * sizing.rppd_resistance_ohm(w_um, mid, 0) < ohm \
+                else (lo, mid)
         l_um = round(round(0.5 * (lo + hi) / GRID_UM) * GRID_UM, 3)
         if l_um <= SEGMENT_MAX_UM:
-            return {"w_um": w_um, "l_um": l_um, "b": bends}
-    raise BiasError("%.0f ohm needs over 400 bends at w %g um" % (ohm, w_um))
+            return {"w_um": w_um, "l_um": l_um, "b": 0, "count": count}
+    raise BiasError("%.0f ohm needs over 400 segments at w %g um" % (ohm, w_um))
 
 
 def rppd_ohm(size):
-    return sizing.rppd_resistance_ohm(size["w_um"], size["l_um"], size["b"])
+    return size["count"] * sizing.rppd_resistance_ohm(size["w_um"], size["l_um"], size["b"])
+
+
+def chain(name, first, last, size):
+    """The rppd devices of a chain from `first` to `last`, named NAME or NAME_1.. NAME_n."""
+    count = size["count"]
+    one = {key: size[key] for key in ("w_um", "l_um", "b")}
+    if count == 1:
+        return [Device(name, "rppd", (first, last, "VSS"), one)]
+    nodes = [first] + ["%s_%d" % (name, k) for k in range(1, count)] + [last]
+    return [Device("%s_%d" % (name, k + 1), "rppd", (nodes[k], nodes[k + 1], "VSS"), dict(one))
+            for k in range(count)]
 
 
 def mos(name, model, d, g, s, b, w_um, l_um):
@@ -321,9 +335,8 @@ def size(spec, legs_file, devices, asked=LEGS, ripple_hz=1e6):
              Device("MN1", NMOS, ("NG", "NG", "A", "VSS"), dict(unit_n)),
              Device("MN2", NMOS, ("PG", "NG", "B", "VSS"), dict(unit_n)),
              Device("Q1", "npn13G2", ("A", "A", "VSS", "VSS"), {"Nx": 1}),
-             Device("R1", "rppd", ("B", "C", "VSS"), r1_size),
-             Device("R2A", "rppd", ("A", "VSS", "VSS"), r2_size),
-             Device("R2B", "rppd", ("B", "VSS", "VSS"), r2_size)]
+             *chain("R1", "B", "C", r1_size), *chain("R2A", "A", "VSS", r2_size),
+             *chain("R2B", "B", "VSS", r2_size)]
     parts += [Device("Q2" + "ABCDEFGH"[k], "npn13G2", ("C", "C", "VSS", "VSS"), {"Nx": 1})
               for k in range(ratio)]
     parts += [mos("MS1", NMOS, "PG", "SU", "VSS", "VSS", 2.0, 1.0),
@@ -404,7 +417,7 @@ class Context:
         ohm = 1.0 / (2 * math.pi * g["pole_tt_khz"] * 1e3 * (c_pf + gate_pf) * 1e-12)
         r_size = rppd_size(ohm, g["resistor_w_um"])
         prefix = leg.name.upper().replace("_", "")
-        self.parts.append(Device("RF" + prefix, "rppd", (node, line, "VSS"), r_size))
+        self.parts += chain("RF" + prefix, node, line, r_size)
         for k in range(caps):
             self.parts.append(Device("CF%s%d" % (prefix, k + 1), "cap_cmim", (line, rail),
                                      {"w_um": side, "l_um": side}))
@@ -540,7 +553,7 @@ def _cmfb(ctx):
     ctx.parts += [Device("MNCD", NMOS, ("NC", "NC", "VSS", "VSS"), diode),
                   Device("MNCS", NMOS, ("CR", "NC", "VSS", "VSS"), dict(diode)),
                   Device("MNCI", NMOS, ("CMI", "NC", "VSS", "VSS"), dict(diode)),
-                  Device("RDROP", "rppd", ("VDD", "CR", "VSS"), drop_size)]
+                  *chain("RDROP", "VDD", "CR", drop_size)]
     ctx.filter(leg, "CR", "CMREF", "VDD")
     for c in ctx.corners:
         gate = look.vgs(NMOS, c, feed[c], diode)
@@ -600,8 +613,8 @@ def _follower(name, pin, tag):
             r_set = rppd_ohm(set_size)
             set_size = rppd_size(r_set * lf["v"] / level(ctx.tt, r_set)[0], g["resistor_w_um"])
         r_set = rppd_ohm(set_size)
-        ctx.parts += [Device("R" + tag + "SET", "rppd", (x, "VSS", "VSS"), set_size),
-                      Device("MN%sD" % tag, NMOS, ("N" + tag, "N" + tag, "VSS", "VSS"), diode),
+        ctx.parts += chain("R" + tag + "SET", x, "VSS", set_size)
+        ctx.parts += [Device("MN%sD" % tag, NMOS, ("N" + tag, "N" + tag, "VSS", "VSS"), diode),
                       Device("MN%sR" % tag, NMOS, (gate, "N" + tag, "VSS", "VSS"), sink),
                       Device("MP%sR" % tag, PMOS, (gate, gate, x, x), dict(follower)),
                       Device("MP%sF" % tag, PMOS, ("VSS", line, pin, pin), dict(follower))]

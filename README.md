@@ -75,7 +75,7 @@ build/explain/gain.png.
 | cell | drawn | DRC (kit deck) | signoff lvs, pex | kit LVS | bench |
 |---|---|---|---|---|---|
 | gilbert_core | yes | clean | pass ("rc"); P/N balance within 1.01 % | match | core_gain, core_balance (project stretch rows) |
-| bias_gen | no (sized; schematic from `size bias`) | | | | schematic legs within 2 % of `size bias` (pytest); the bias_gen note |
+| bias_gen | yes | clean | pass ("rc") | match | bias (leg supply rows, stretch, above their budgets; reference_drift) |
 | dac, cmfb, rx_mixer | no | | | | |
 
 Conversion gain of gilbert_core alone (bench-side 2 mA tail, LO 0.316 V peak at 2.400 GHz,

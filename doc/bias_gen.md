@@ -4,8 +4,8 @@ bias_gen makes every bias of rx_mixer from one npn13G2/rppd reference: the fixed
 core's tail, the DAC's gate line, the CMFB's reference drop and its amplifier current, and
 VB_LO and VB_RF. `lean-bias size bias --legs tail,dac,cmfb --ripple 1MHz` sizes it from
 sizing/legs.yaml (written by `size mixer`), the device tables and the locked corners, and writes
-sizing/bias_gen.yaml, xschem/bias_gen.sch and its symbol. `make build` runs it with `--check`.
-The cell has no layout yet, so it is held against its prediction on the schematic only.
+sizing/bias_gen.yaml, xschem/bias_gen.sch, its symbol and the bias lines of the bias bench.
+`make build` runs it with `--check`. layout/bias_gen.py draws the cell from the record.
 
 ## Ports
 
@@ -117,12 +117,51 @@ twice the predicted value (6 dB), so a cut filter cap must fail it.
   earlier bench held it to ground and read 8.4 uA/V, through the replica's gate-drain
   capacitance.
 
-## Not built yet
+## Layout
 
-- The layout (common-centroid 1:8 pair with dummies, mirrors with dummies, each filter cap with
-  the gate line on its top plate and its rail on the Metal5 bottom plate, its own p+ guard ring).
-  The extracted bias bench, the 45 fF check of the dac gate line and the faults open_filter_cap
-  and open_tail_filter_cap wait for it.
-- The guard ring will have the exposure that miss:layout:guard_ring_psd names for gilbert_core: a
-  missing pSD strip on the ring is seen by no check until the layout check exists.
+layout/bias_gen.py places every device of the record as an SG13_dev PCell in one column of
+bands, one leg after another. Each terminal leaves on a Metal2 stub at its own height to its
+net's vertical Metal3 lane, so stubs never meet. The 11 cap_cmim stand in a column of their own.
+Each gate line reaches its caps' top plates on TopMetal1 and each rail their Metal5 bottom
+plates. A closed p+ ring on VSS encloses the devices.
+
+- The HV MOS PCell leaves its fingers apart, so the generator joins sources, drains and gates
+  itself. Each PMOS band has its own NWell, so the replicas and followers sit on their sources.
+- Every rppd is a chain of straight segments (b = 0, at most 40 um each). The kit's LVS deck
+  reads a bent rppd's length its own way (the longest segment plus a bend share), so a bent one
+  fails its property check.
+- MNT's source leaves on a 1 um Metal1 and Metal2 bar with a row of vias. On the first layout
+  its 0.4 um collector and 0.5 um stub put about 12 ohm under the sink and cost 12 % of the tail
+  current. With every wire resistor shorted, that extraction gave the schematic's tail within
+  0.1 % at ff_cold. MNTD sits next to MNT, so both sources meet
+  the VSS lane at nearly the same point.
+- Area 148 610 um2 (signoff's figure), most of it the caps. DRC is clean on the kit's decks.
+  signoff lvs and pex ("rc") pass, and the kit's KLayout LVS gives a match.
+- The ring has the exposure that miss:layout:guard_ring_psd names for gilbert_core: a missing
+  pSD strip on it is seen by no check until the layout check exists.
+
+## Extracted
+
+`signoff sim signoff/rx_mixer.toml bias --corner C` on the extracted cell, 2026-12-22:
+
+| figure | tt | ss_hot | ff_cold | predicted, tt |
+|---|---|---|---|---|
+| tail | 1.354 mA | 1.241 mA | 1.490 mA | 1.403 mA |
+| dac, full scale | 278.5 uA | 251.2 uA | 312.8 uA | 272.8 uA |
+| cmfb drop | 0.921 V | 0.923 V | 0.922 V | 0.900 V |
+| VB_LO | 2.334 V | 2.367 V | 2.301 V | 2.350 V |
+| VB_RF | 1.672 V | 1.692 V | 1.653 V | 1.690 V |
+| reference drift (CMI, -40 to 85 C) | -42.1 ppm/C | -18.7 ppm/C | -59.1 ppm/C | |
+| tail supply at 1 MHz | 21.5 uA/V | 17.5 uA/V | 26.4 uA/V | 5.29 uA/V (budget 10.6) |
+| dac supply at 1 MHz | 6.23 uA/V | 4.74 uA/V | 8.45 uA/V | 1.76 uA/V (budget 3.52) |
+| cmfb supply at 1 MHz | 19.6 mV/V | 17.4 mV/V | 22.3 mV/V | 4.57 mV/V (budget 9.13) |
+| VB_LO supply at 1 MHz | 24.1 mV/V | 24.8 mV/V | 24.3 mV/V | 10.8 mV/V (budget 21.5) |
+| VB_RF supply at 1 MHz | 20.1 mV/V | 21.7 mV/V | 19.1 mV/V | 7.18 mV/V (budget 14.4) |
+
+- Every leg's DC figure is within 5 % of its prediction at the three corners.
+- Every supply transfer lies above its budget, so the five rows (bias_tail_supply and the rest)
+  are stretch rows for now, each miss a sizer: row. The extracted gate line DACG has 68.2 fF to
+  VSS against the 45 fF of R26, and the extraction adds capacitance at PG, NG and the diode
+  nodes that the hand transfer does not count.
+- The faults open_filter_cap and open_tail_filter_cap wait for binding supply rows.
 - Start-up charge of the filtered nodes (design review R21, R29) comes with the start-up bench.

@@ -1,8 +1,9 @@
 """Writer of sized attributes into an xschem 3.4 schematic (.sch).
 
 `apply` sets Nx on sg13g2_pr/npn13G2.sym, w, l and b on
-sg13g2_pr/rppd.sym, and w and l on sg13g2_pr/cap_cmim.sym instances to
-the values of a sizing record. Every other byte of the text is kept.
+sg13g2_pr/rppd.sym, w and l on sg13g2_pr/cap_cmim.sym, and w, l and ng
+on the sg13_hv MOS instances to the values of a sizing record. Every
+other byte of the text is kept.
 """
 
 from __future__ import annotations
@@ -17,6 +18,8 @@ SYMBOLS = {
     "npn13G2": "sg13g2_pr/npn13G2.sym",
     "rppd": "sg13g2_pr/rppd.sym",
     "cap_cmim": "sg13g2_pr/cap_cmim.sym",
+    "sg13_hv_nmos": "sg13g2_pr/sg13_hv_nmos.sym",
+    "sg13_hv_pmos": "sg13g2_pr/sg13_hv_pmos.sym",
 }
 MODEL_OF_SYMBOL = {sym: model for model, sym in SYMBOLS.items()}
 

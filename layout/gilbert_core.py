@@ -33,6 +33,7 @@ sys.path.insert(0, ROOT)
 
 from lean_bias import sizing  # noqa: E402
 from lean_bias.layout.draw import CUT_OHM, SHEET_OHM, Drawer, snap  # noqa: E402
+from lean_bias.layout.place import guard_ring  # noqa: E402
 
 OUT = globals().get("out", None) or os.path.join(ROOT, "build/gds/gilbert_core.gds")
 REC = globals().get("record", None) or os.path.join(ROOT, "sizing/gilbert_core.yaml")
@@ -417,34 +418,7 @@ def main():
     rx2, ry2 = content_r + RING_CLEAR + RING_W, y_top + RING_CLEAR + RING_W
     ring = (rx1, ry1, rx2, ry2)
 
-    def ring_draw():
-        w = RING_W
-        sides = [(rx1, ry1, rx2, ry1 + w), (rx1, ry2 - w, rx2, ry2),
-                 (rx1, ry1, rx1 + w, ry2), (rx2 - w, ry1, rx2, ry2)]
-        for (a, b, c, e) in sides:
-            d.rect("Activ", a, b, c, e)
-            d.rect("pSD", a - 0.2, b - 0.2, c + 0.2, e + 0.2)
-            d.rect("Metal1", a, b, c, e)
-        pitch = 0.16 + 0.2
-        # contacts along each side, one row in the middle of the ring
-        def row(xa, xb, yc):
-            n = int((xb - xa - 0.16) / pitch) + 1
-            x0 = (xa + xb) / 2 - ((n - 1) * pitch + 0.16) / 2
-            for i in range(n):
-                d.rect("Cont", x0 + i * pitch, yc - 0.08, x0 + i * pitch + 0.16, yc + 0.08)
-
-        def col(ya, yb, xcen):
-            n = int((yb - ya - 0.16) / pitch) + 1
-            y0 = (ya + yb) / 2 - ((n - 1) * pitch + 0.16) / 2
-            for i in range(n):
-                d.rect("Cont", xcen - 0.08, y0 + i * pitch, xcen + 0.08, y0 + i * pitch + 0.16)
-
-        row(rx1 + 0.2, rx2 - 0.2, ry1 + w / 2)
-        row(rx1 + 0.2, rx2 - 0.2, ry2 - w / 2)
-        col(ry1 + w + 0.3, ry2 - w - 0.3, rx1 + w / 2)
-        col(ry1 + w + 0.3, ry2 - w - 0.3, rx2 - w / 2)
-
-    ring_draw()
+    guard_ring(d, *ring, RING_W)
 
     # Dummy ties to the ring on Metal1.
     for (x1, y1, x2, y2) in dummy_ties:

@@ -106,3 +106,11 @@ def test_unreadable_config_is_an_error(signoff, config, message, capsys):
     code, out = command(capsys, signoff, config)
     assert code == 2, out
     assert message in out
+
+
+def test_cell_with_nothing_to_balance(capsys):
+    code, out = command(capsys, "balance_signoff_none.toml", "balance_none.toml")
+    assert "plain: N/A: no P/N pair" in out
+    assert "under wiring C AP/AN" in out
+    code, out = command(capsys, "balance_signoff_none.toml", "balance_none_bad.toml")
+    assert code == 2 and "none takes a reason and no other key" in out

@@ -138,8 +138,12 @@ def test_rppd_size_by_hand():
     size = bias.rppd_size(50e3, 0.5)
     assert bias.rppd_ohm(size) == pytest.approx(50e3, rel=0.002)
     assert size["l_um"] <= bias.SEGMENT_MAX_UM
-    # 50 kohm at 260 ohm a square is about 96 um of 0.5 um: three segments, two bends
-    assert size["b"] == 2
+    # 50 kohm at 260 ohm a square is about 96 um of 0.5 um: three straight segments
+    assert (size["count"], size["b"]) == (3, 0)
+    devices = bias.chain("RX", "P", "M", size)
+    assert [d.name for d in devices] == ["RX_1", "RX_2", "RX_3"]
+    assert [d.nodes[:2] for d in devices] == [("P", "RX_1"), ("RX_1", "RX_2"), ("RX_2", "M")]
+    assert bias.chain("RY", "P", "M", dict(size, count=1))[0].name == "RY"
     with pytest.raises(BiasError, match="below the shortest"):
         bias.rppd_size(10.0, 0.5)
 

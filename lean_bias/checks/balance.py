@@ -301,6 +301,14 @@ def load_config(path):
     cells = {}
     for entry in entries:
         name = entry.get("name")
+        if "none" in entry:
+            # a cell with nothing to balance names why, and carries no other key
+            if not isinstance(entry["none"], str) or not entry["none"].strip() \
+                    or set(entry) != {"name", "none"} or not isinstance(name, str):
+                raise BalanceError("%s: cell %s: none takes a reason and no other key"
+                                   % (path, name))
+            cells[name] = entry
+            continue
         lacking = [key for key in CELL_KEYS if key not in entry]
         if not isinstance(name, str) or lacking:
             raise BalanceError("%s: cell %s lacks %s" % (
@@ -331,6 +339,9 @@ def run(config_path, signoff_path, root):
             entry = config["cells"].get(cell)
             if entry is None:
                 raise BalanceError("no entry for cell %s in %s" % (cell, config_path))
+            if "none" in entry:
+                print("%s: N/A: %s" % (cell, entry["none"]))
+                continue
             path = os.path.join(root, config["netlist"].format(cell=cell))
             figures.extend(check_cell(parse_netlist(path, cell), entry, config))
         except BalanceError as exc:

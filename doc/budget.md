@@ -20,6 +20,7 @@ gilbert_core at tt, on the deck and netlist that signoff wrote for core_gain:
 | clean-clone CI run of 2026-12-21 (mirrored routes), `make budget`, "rc", 166 wire resistors | 10 008 | 2.43 | 0.243 |
 | clean-clone CI run of 2026-12-21 (sizer accuracy), `make budget`, "rc", re-sized core | 10 008 | 7.63 | 0.762 |
 | same command, two runs in the work tree after it, nothing else running | 10 008 | 6.05, 5.04 | 0.604, 0.504 |
+| clean-clone CI run of 2026-12-22 (bias_gen laid out), `make budget`, "rc" | 10 008 | 4.89 | 0.488 |
 
 The plan's figure for an extracted netlist is 0.77 to 2.57 ms a point (design review R1); this
 core, with no MOS and its 166 wire resistors, is below it. The figure doubled with the re-sized
@@ -63,6 +64,8 @@ for a step of a MOS DC sweep. Before the crossings the four took 3.5, 3.0, 7.7 a
 | make build: `size mixer --check` | none (table lookups, 252 stack points a pass) | | | about 12 (one core) |
 | make build: `size bias --check` | none (table lookups at 7 corners and crossings) | | | about 9 (one core) |
 | pytest: tests/test_bias_bench.py, bias_gen schematic | .op and .ac at tt, ss_hot, ff_cold, ss_cold; one .ac of the tail filter | 5 runs | | about 8 (3 runs in parallel) |
+| signoff: bias, tt, ss_hot, ff_cold | extracted bias_gen, "rc", 1 773 wire resistors | 3 .op, one .ac point, 2 more .op for the drift, a corner | | a few seconds a corner |
+| make explain: bias_gen's legs | bias_gen schematic, the bias bench | 3 runs | | under 3 |
 | make explain and pytest: tests/test_explain.py, tests/test_stack.py | gilbert_core schematic, .op | 3 + 2 .op runs | | under 2 |
 | pytest: tests/test_size_mixer.py | none (three sizer runs) | | | about 45 |
 
@@ -80,5 +83,6 @@ ngspice in one signoff run: about 112 core-seconds of the 80 core-minutes the pl
 | the same with the two-core core_balance deck (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 194 s | 313 passed, 3 xfailed (listed misses) in 99 s | SIGNOFF OPEN, spec 35 s, drc 6 s, faults 7 s |
 | sizer accuracy: quad pair, extracted wiring, crossings, written bench bias (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 426 s | 370 passed, 3 xfailed (listed misses) in 219 s | SIGNOFF OPEN, spec 77 s, drc 11 s, faults 17 s |
 | bias_gen sized and its schematic benched (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 387 s | 394 passed, 5 xfailed (listed misses) in 200 s | SIGNOFF OPEN |
+| bias_gen laid out, its bias bench in signoff (clean clone, `bash .ci/run`, 2026-12-22) | 8 | 469 s | 401 passed, 5 xfailed (listed misses) in 197 s | SIGNOFF OPEN, spec 87 s, pex 35 s, drc 17 s, faults 68 s |
 
 The plan's bound: 30 min on 8 cores, 60 min on 2 cores.

@@ -402,6 +402,17 @@ class Context:
             self.copies[c].append(out[c])
         return out, size
 
+    def fed_diode(self, copy_name, node, gm_id=None):
+        """An NMOS diode at `node` sized for the reference current at tt, fed by its own PMOS
+        copy of PG; (diode size, corner -> feed current, feed size)."""
+        g, i_ref = self.g, self.legs_file["reference_ua"] * 1e-6
+        diode = mos("", NMOS, node, node, "VSS", "VSS",
+                    width_for(self.devices, NMOS, self.tt, i_ref, gm_id or g["mirror_gm_id"],
+                              g["mirror_l_um"], 1.0), g["mirror_l_um"]).size
+        feed, feed_size = self.copy(copy_name, node, 1.0,
+                                    lambda c: self.look.vgs(NMOS, c, self.reference[c][0], diode))
+        return diode, feed, feed_size
+
     def floor(self, corner, what, value, limit):
         self.margins.append((corner, what, value, limit, True))
 
@@ -439,16 +450,7 @@ def _tail(ctx):
     lf, g, look = ctx.legs_file["tail"], ctx.g, ctx.look
     i_ref = ctx.legs_file["reference_ua"] * 1e-6
     ratio = lf["fixed_ma"] * 1e-3 / i_ref
-    diode = mos("MNTD", NMOS, "NT", "NT", "VSS", "VSS",
-                width_for(ctx.devices, NMOS, ctx.tt, i_ref, g["tail_gm_id"], g["mirror_l_um"],
-                          1.0), g["mirror_l_um"]).size
-    gate = {}
-
-    def drain_v(c):
-        gate[c] = look.vgs(NMOS, c, ctx.reference[c][0], diode)
-        return gate[c]
-
-    feed, feed_size = ctx.copy("MPT", "NT", 1.0, drain_v)
+    diode, feed, feed_size = ctx.fed_diode("MPT", "NT", g["tail_gm_id"])
     diode_in = {c: look.vgs(NMOS, c, feed[c], diode) for c in ctx.corners}
     sink = dict(diode)
     for _ in range(3):
@@ -476,12 +478,8 @@ def _tail(ctx):
 def _dac(ctx):
     leg = Leg("dac", "DACG", "current")
     lf, g, look = ctx.legs_file["dac"], ctx.g, ctx.look
-    i_ref = ctx.legs_file["reference_ua"] * 1e-6
     vdd = ctx.spec["supply.vdd_v"]
-    diode = mos("MNDD", NMOS, "ND", "ND", "VSS", "VSS",
-                width_for(ctx.devices, NMOS, ctx.tt, i_ref, g["mirror_gm_id"], g["mirror_l_um"],
-                          1.0), g["mirror_l_um"]).size
-    feed, _ = ctx.copy("MPD", "ND", 1.0, lambda c: look.vgs(NMOS, c, ctx.reference[c][0], diode))
+    diode, feed, _ = ctx.fed_diode("MPD", "ND")
     unit = {"w_um": fingers(lf["w_um"])[0], "l_um": lf["l_um"], "ng": fingers(lf["w_um"])[1]}
     sink = dict(diode)
     ratio = lf["ratio"]
@@ -539,13 +537,9 @@ def gate_line_ripple(source, r_ohm, c_rail_f, c_vss_f, f_hz):
 
 def _cmfb(ctx):
     leg = Leg("cmfb", "CMREF", "voltage")
-    lf, g, look = ctx.legs_file["cmfb"], ctx.g, ctx.look
-    i_ref = ctx.legs_file["reference_ua"] * 1e-6
+    lf, look = ctx.legs_file["cmfb"], ctx.look
     vdd = ctx.spec["supply.vdd_v"]
-    diode = mos("MNCD", NMOS, "NC", "NC", "VSS", "VSS",
-                width_for(ctx.devices, NMOS, ctx.tt, i_ref, g["mirror_gm_id"], g["mirror_l_um"],
-                          1.0), g["mirror_l_um"]).size
-    feed, _ = ctx.copy("MPC", "NC", 1.0, lambda c: look.vgs(NMOS, c, ctx.reference[c][0], diode))
+    diode, feed, _ = ctx.fed_diode("MPC", "NC")
     gate_tt = look.vgs(NMOS, ctx.tt, feed[ctx.tt], diode)
     i_tt = look.current(NMOS, ctx.tt, gate_tt, vdd - lf["load_drop_v"], diode)
     drop_size = rppd_size(lf["load_drop_v"] / i_tt, ctx.spec["core.rl_w_um"])
@@ -587,13 +581,9 @@ def _follower(name, pin, tag):
         follower = {"w_um": fingers(lf["w_um"])[0], "l_um": lf["l_um"],
                     "ng": fingers(lf["w_um"])[1]}
         set_size = rppd_size(lf["v"] / i_ref, g["resistor_w_um"])
-        diode = mos("MN" + tag + "D", NMOS, "N" + tag, "N" + tag, "VSS", "VSS",
-                    width_for(ctx.devices, NMOS, ctx.tt, i_ref, g["mirror_gm_id"],
-                              g["mirror_l_um"], 1.0), g["mirror_l_um"]).size
         ratio_f = i_f / i_ref
         feed_x, feed_size = ctx.copy("MP%sX" % tag, x, 1.0 + ratio_f, lambda c: lf["v"])
-        feed_n, _ = ctx.copy("MP%sN" % tag, "N" + tag, 1.0,
-                             lambda c: look.vgs(NMOS, c, ctx.reference[c][0], diode))
+        diode, feed_n, _ = ctx.fed_diode("MP%sN" % tag, "N" + tag)
         feed_s, source_size = ctx.copy("MP%sS" % tag, pin, ratio_f, lambda c: lf["v"])
         sink = dict(diode)
         sink["w_um"], sink["ng"] = fingers(diode["w_um"] * ratio_f)

@@ -20,7 +20,8 @@ SCHEMA = {
     "wiring": ("wire_r_loss_db",),
     "bias_gen": ("reference_ratio", "resistor_w_um", "mirror_l_um", "mirror_gm_id", "tail_gm_id",
                  "startup_w_um", "startup_l_um", "pole_tt_khz", "gate_line_ff",
-                 "dac_ripple_ua_per_v"),
+                 "dac_ripple_ua_per_v", "cascode_l_um", "cascode_gm_id", "copy_vsd_v",
+                 "cascode_bias_ua"),
 }
 WHOLE = {("core", "units_per_device"), ("dac", "codes"), ("bias", "stack_sigmas"),
          ("bias_gen", "reference_ratio")}

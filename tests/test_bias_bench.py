@@ -72,7 +72,7 @@ def test_reference_against_the_hand_sum(sized, bench, corner):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="miss:bias:reference_drift: between ss_cold and ss_hot the schematic's "
-                   "reference drifts -8 ppm/C, the hand sum -93 ppm/C (1.1 % over 125 C)")
+                   "reference drifts -33 ppm/C, the hand sum -113 ppm/C")
 def test_reference_drift_over_temperature(sized, bench):
     """ss at -40 C (ss_cold) against ss at 85 C (ss_hot), same grades: ppm/C of the current."""
     def drift(cold, hot):
@@ -115,9 +115,6 @@ def test_dac_supply_transfer_within_3_db(sized, bench):
     assert abs(20 * math.log10(simulated / predicted)) <= 3.0
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:bias:supply_transfer: the hand supply transfer of the tail leg "
-                   "lies 5 dB under the schematic's .ac at 1 MHz, tt")
 def test_tail_supply_transfer_within_3_db(sized, bench):
     predicted = sized.legs["tail"].transfer
     simulated = bench["tt"]["tail_1m"]

@@ -197,17 +197,31 @@ def test_core_stack_on_the_predicted_levels(sized, table_dir):
             bias.core_stack(doctored, record, devices)
 
 
-def test_supply_rows_carry_the_record_budgets():
+# The leg rows' limits as first set, from the first sizing's budgets; a row may be tightened and
+# never loosened.
+FIRST_LIMITS = {"bias_tail_supply": 10.57, "bias_dac_supply": 3.523, "bias_cmfb_supply": 9.133,
+                "bias_vblo_supply": 21.53, "bias_vbrf_supply": 14.36}
+ROW_OF_LEG = {"tail": "bias_tail_supply", "dac": "bias_dac_supply", "cmfb": "bias_cmfb_supply",
+              "vb_lo": "bias_vblo_supply", "vb_rf": "bias_vbrf_supply"}
+
+
+def supply_rows():
     import tomllib
-    import yaml
 
     with open(ROOT / "signoff" / "rx_mixer.toml", "rb") as fh:
-        rows = {row["name"]: row for row in tomllib.load(fh)["spec"]}
-    record = yaml.safe_load((ROOT / "sizing" / "bias_gen.yaml").read_text())
+        return {row["name"]: row for row in tomllib.load(fh)["spec"]}
+
+
+def test_supply_rows_are_binding_and_never_loosened():
+    rows = supply_rows()
+    for name, first in FIRST_LIMITS.items():
+        assert not rows[name].get("stretch", False), name
+        assert rows[name]["max"] <= first, name
+
+
+def test_predicted_legs_within_their_rows(sized):
+    rows = supply_rows()
     scale = {"A/V": 1e6, "V/V": 1e3}
-    for leg, name in (("tail", "bias_tail_supply"), ("dac", "bias_dac_supply"),
-                      ("cmfb", "bias_cmfb_supply"), ("vb_lo", "bias_vblo_supply"),
-                      ("vb_rf", "bias_vbrf_supply")):
-        entry = record["legs"][leg]
-        assert rows[name]["max"] == pytest.approx(entry["supply_budget"] * scale[entry["unit"]],
-                                                  rel=1e-3), name
+    for leg, name in ROW_OF_LEG.items():
+        entry = sized.legs[leg]
+        assert entry.transfer * scale[entry.unit] <= rows[name]["max"], name

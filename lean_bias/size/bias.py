@@ -20,7 +20,6 @@ SEGMENT_MAX_UM = 40.0       # longest straight rppd segment; longer ones get ben
 RPPD_PROBE = (0.5, 16.0)    # w, l of the rppd table point that scales the kit formula
 CAP_SIDE_UM = 70.0          # one filter cap_cmim
 POLE_LIMIT_HZ = {"tt": 80e3, "ff": 100e3}
-BUDGET_MARGIN = 2.0         # a leg's supply row holds its predicted transfer within 6 dB
 ITERATIONS = 30
 PMOS, NMOS = "sg13_hv_pmos", "sg13_hv_nmos"
 
@@ -146,14 +145,15 @@ def rppd_ohm(size):
     return size["count"] * sizing.rppd_resistance_ohm(size["w_um"], size["l_um"], size["b"])
 
 
-def chain(name, first, last, size):
-    """The rppd devices of a chain from `first` to `last`, named NAME or NAME_1.. NAME_n."""
+def chain(name, first, last, size, body="VSS"):
+    """The rppd devices of a chain from `first` to `last`, named NAME or NAME_1.. NAME_n, their
+    bulk on `body` (VDD for a chain on an NWell tied to VDD)."""
     count = size["count"]
     one = {key: size[key] for key in ("w_um", "l_um", "b")}
     if count == 1:
-        return [Device(name, "rppd", (first, last, "VSS"), one)]
+        return [Device(name, "rppd", (first, last, body), one)]
     nodes = [first] + ["%s_%d" % (name, k) for k in range(1, count)] + [last]
-    return [Device("%s_%d" % (name, k + 1), "rppd", (nodes[k], nodes[k + 1], "VSS"), dict(one))
+    return [Device("%s_%d" % (name, k + 1), "rppd", (nodes[k], nodes[k + 1], body), dict(one))
             for k in range(count)]
 
 
@@ -258,10 +258,6 @@ class Leg:
     rail: str = "VSS"          # the filter cap's bottom plate
 
     @property
-    def budget(self):
-        return BUDGET_MARGIN * self.transfer
-
-    @property
     def unit(self):
         return "A/V" if self.kind == "current" else "V/V"
 
@@ -281,6 +277,62 @@ class BiasSizing:
     supply_a: dict             # corner -> bias_gen supply, legs' outputs left out
     margins: list              # (corner, what, value, limit, floor)
     lines: list
+    cascode: object = None
+    pg_filter: object = None   # the followers' source feeds' own filter, not a leg
+
+
+class Cascode:
+    """The PMOS cascodes of the copies of PG and their gate line PC: an rppd from PC to VSS feeds
+    the diode MPB from VDD, so PC sits one VSG_b under VDD and follows it. Every cascode runs at
+    the unit's density, so each copy's VSD is VSG_b less the cascode's VSG at any corner."""
+
+    def __init__(self, spec, devices, look, tt, unit, bias, r_size, i_ref, vdd):
+        self.spec, self.devices, self.look, self.tt = spec, devices, look, tt
+        self.unit, self.bias, self.r_size, self.i_ref, self.vdd = unit, bias, r_size, i_ref, vdd
+        self.parts = [Device("MPB", PMOS, ("PC", "PC", "VDD", "VDD"), dict(bias)),
+                      *chain("RPC", "PC", "VSS", r_size, "VDD")]
+        self.bias_a = {}
+
+    @classmethod
+    def sized(cls, spec, devices, look, tt, i_ref, vdd):
+        g = spec.group("bias_gen")
+        l_c, l_b = g["cascode_l_um"], g["mirror_l_um"]
+        unit = mos("", PMOS, "", "", "", "",
+                   width_for(devices, PMOS, tt, i_ref, g["cascode_gm_id"], l_c, 1.0), l_c).size
+        vsg_b = look.vgs(PMOS, tt, i_ref, unit, vds=1.0) + g["copy_vsd_v"]
+        i_b = g["cascode_bias_ua"] * 1e-6
+        table = devices.table(PMOS, tt)
+        bias = mos("", PMOS, "", "", "", "", i_b / table.at("id_w", l_b, vsg_b, vsg_b), l_b).size
+        r_size = rppd_size((vdd - look.vgs(PMOS, tt, i_b, bias)) / i_b,
+                           g["resistor_w_um"])
+        return cls(spec, devices, look, tt, unit, bias, r_size, i_ref, vdd)
+
+    def gate_vsg(self, corner, vdd=None):
+        """VSG_b of MPB at a corner: its current is (VDD - VSG_b) over the rppd."""
+        vdd = self.vdd if vdd is None else vdd
+        r = rppd_ohm(self.r_size) * rppd_scale(self.devices, corner, self.tt)
+        i_b = self.spec.group("bias_gen")["cascode_bias_ua"] * 1e-6
+        for _ in range(8):
+            vsg = self.look.vgs(PMOS, corner, i_b, self.bias)
+            i_b = (vdd - vsg) / r
+        if vdd == self.vdd:
+            self.bias_a[corner] = i_b
+        return vsg
+
+    def copy_vsd(self, corner, i_unit, vdd=None):
+        """VSD of a copy under its cascode at a corner, the unit carrying i_unit."""
+        return self.gate_vsg(corner, vdd) - self.look.vgs(PMOS, corner, i_unit, self.unit,
+                                                           vds=0.6)
+
+    def vsd(self, corner, i_unit, drain_v, vdd=None):
+        """VSD of a cascode whose drain sits at drain_v."""
+        vdd = self.vdd if vdd is None else vdd
+        return vdd - self.copy_vsd(corner, i_unit, vdd) - drain_v
+
+    def size_for(self, ratio):
+        size = dict(self.unit)
+        size["w_um"], size["ng"] = fingers(self.unit["w_um"] * ratio)
+        return size
 
 
 def size(spec, legs_file, devices, asked=LEGS, ripple_hz=1e6):
@@ -311,27 +363,33 @@ def size(spec, legs_file, devices, asked=LEGS, ripple_hz=1e6):
                  width_for(devices, PMOS, tt, i_ref, gm_m, l_m, 1.0), l_m).size
     unit_n = mos("MN1", NMOS, "NG", "NG", "A", "VSS",
                  width_for(devices, NMOS, tt, i_ref, gm_m, l_m, 1.0), l_m).size
+    cascode = Cascode.sized(spec, devices, look, tt, i_ref, vdd)
 
     # R1 and R2 set again for the reference current at tt with the mirror and pair errors
     for _ in range(3):
-        got = reference_at(devices, look, tt, tt, ratio, r1, r2, unit_p, unit_n, vdd)[0]
+        got = reference_at(devices, look, tt, tt, ratio, r1, r2, unit_p, unit_n, vdd,
+                           cascode)[0]
         r1_size = rppd_size(r1 * got / i_ref, g["resistor_w_um"])
         r2_size = rppd_size(r2 * got / i_ref, g["resistor_w_um"])
         r1, r2 = rppd_ohm(r1_size), rppd_ohm(r2_size)
-    reference = {c: reference_at(devices, look, c, tt, ratio, r1, r2, unit_p, unit_n, vdd)
-                 for c in corners}
+    reference = {c: reference_at(devices, look, c, tt, ratio, r1, r2, unit_p, unit_n, vdd,
+                                 cascode) for c in corners}
     step = 0.01
-    higher = reference_at(devices, look, tt, tt, ratio, r1, r2, unit_p, unit_n, vdd + step)
+    higher = reference_at(devices, look, tt, tt, ratio, r1, r2, unit_p, unit_n, vdd + step,
+                          cascode)
     sensitivity = (higher[0] - reference[tt][0]) / step / reference[tt][0]
 
-    # PG holds its VSG through MP1's 1/gm, and the copies' gate-drain overlap pulls it towards
-    # their drains; at the ripple frequency that adds a quadrature part to every copy's current.
-    lf = legs_file
-    copies = 4 + sum(2 + 2 * lf[name]["follower_ua"] / lf["reference_ua"] for name in FOLLOWERS)
-    c_gd = copies * unit_p["w_um"] * overlap_capacitance_f_um(PMOS)
+    # PG holds its VSG through MP1's 1/gm. The copies' drains sit under cascodes whose gate
+    # follows VDD, so only the NMOS whose drain is PG (MN2, MS1) pull it through their
+    # gate-drain overlap towards VSS-referenced gates; at the ripple frequency that adds a
+    # quadrature part to every copy's current.
+    startup_n = mos("MS1", NMOS, "PG", "SU", "VSS", "VSS", 2.0, 1.0)
+    c_gd = (unit_n["w_um"] + startup_n.size["w_um"]) * overlap_capacitance_f_um(NMOS)
     sensitivity = complex(sensitivity, 2 * math.pi * ripple_hz * c_gd / reference[tt][0])
-    parts = [Device("MP1", PMOS, ("PG", "PG", "VDD", "VDD"), dict(unit_p)),
-             Device("MP2", PMOS, ("NG", "PG", "VDD", "VDD"), dict(unit_p)),
+    parts = [Device("MP1", PMOS, ("MP1K", "PG", "VDD", "VDD"), dict(unit_p)),
+             Device("MP1C", PMOS, ("PG", "PC", "MP1K", "MP1K"), dict(cascode.unit)),
+             Device("MP2", PMOS, ("MP2K", "PG", "VDD", "VDD"), dict(unit_p)),
+             Device("MP2C", PMOS, ("NG", "PC", "MP2K", "MP2K"), dict(cascode.unit)),
              Device("MN1", NMOS, ("NG", "NG", "A", "VSS"), dict(unit_n)),
              Device("MN2", NMOS, ("PG", "NG", "B", "VSS"), dict(unit_n)),
              Device("Q1", "npn13G2", ("A", "A", "VSS", "VSS"), {"Nx": 1}),
@@ -339,21 +397,30 @@ def size(spec, legs_file, devices, asked=LEGS, ripple_hz=1e6):
              *chain("R2B", "B", "VSS", r2_size)]
     parts += [Device("Q2" + "ABCDEFGH"[k], "npn13G2", ("C", "C", "VSS", "VSS"), {"Nx": 1})
               for k in range(ratio)]
-    parts += [mos("MS1", NMOS, "PG", "SU", "VSS", "VSS", 2.0, 1.0),
+    # the layout's 3 x 3 square of the 8 around the 1 ends each row with a dummy
+    parts += [Device("QD%d" % (k + 1), "npn13G2", ("VSS", "VSS", "VSS", "VSS"), {"Nx": 1})
+              for k in range(6)]
+    parts += [startup_n,
               mos("MS2", PMOS, "SU", "VSS", "VDD", "VDD", g["startup_w_um"], g["startup_l_um"]),
               mos("MS3", NMOS, "SU", "NG", "VSS", "VSS", 4.0, 1.0)]
+    parts += cascode.parts
 
     ctx = Context(spec, legs_file, devices, look, corners, tt, reference, unit_p, ripple_hz,
-                  parts, [], sensitivity)
+                  parts, [], sensitivity, cascode)
     legs = {}
     for name in asked + FOLLOWERS:
         legs[name] = LEG_BUILDERS[name](ctx)
 
+    # the followers' source feeds take PG through a filter of their own, to VDD
+    feeds = [(d.size, PMOS) for d in parts if d.nodes[1] == "PGF"]
+    pg_filter = Leg("pg", "PGF", "voltage")
+    ctx.filter(pg_filter, "PG", "PGF", "VDD", gates=feeds)
+
     supply = {}
     for c in corners:
-        supply[c] = 2 * reference[c][0] + sum(ctx.copies[c])
+        supply[c] = 2 * reference[c][0] + sum(ctx.copies[c]) + cascode.bias_a[c]
     sized = BiasSizing(spec, asked, ripple_hz, tt, reference, slope, r1, r2, parts, legs,
-                       supply, ctx.margins, [])
+                       supply, ctx.margins, [], cascode, pg_filter)
     reference_margins(sized, ctx, vdd)
     sized.lines = report(sized)
     check(sized)
@@ -374,6 +441,7 @@ class Context:
     parts: list
     margins: list
     sensitivity: complex = 0j  # PG's current ripple over the current a volt of VDD, tt
+    cascode: object = None
     copies: dict = field(default_factory=dict)   # corner -> PMOS copy currents
 
     def __post_init__(self):
@@ -383,24 +451,46 @@ class Context:
     def g(self):
         return self.spec.group("bias_gen")
 
-    def vsg_ref(self, corner):
-        return self.look.vgs(PMOS, corner, self.reference[corner][0], self.unit_p)
+    def copy_vsd(self, corner):
+        return self.cascode.copy_vsd(corner, self.reference[corner][0])
 
-    def copy(self, name, drain, ratio, drain_v):
-        """A PMOS copy of PG; corner -> its current with its drain at drain_v(corner)."""
+    def vsg_ref(self, corner):
+        return self.look.vgs(PMOS, corner, self.reference[corner][0], self.unit_p,
+                             vds=self.copy_vsd(corner))
+
+    def copy(self, name, drain, ratio, drain_v, gate="PG"):
+        """A PMOS copy of PG (or of its filtered PGF) under a cascode from PC; corner -> its
+        current with the cascode's drain at drain_v(corner)."""
         size = dict(self.unit_p)
         size["w_um"], size["ng"] = fingers(self.unit_p["w_um"] * ratio)
-        self.parts.append(Device(name, PMOS, (drain, "PG", "VDD", "VDD"), size))
+        c_size = self.cascode.size_for(ratio)
+        inner = name + "K"
+        self.parts += [Device(name, PMOS, (inner, gate, "VDD", "VDD"), size),
+                       Device(name + "C", PMOS, (drain, "PC", inner, inner), c_size)]
         out = {}
-        vdd = self.spec["supply.vdd_v"]
         for c in self.corners:
-            vsg = self.vsg_ref(c)
-            vsd = vdd - drain_v(c)
+            vsg, vsd = self.vsg_ref(c), self.copy_vsd(c)
             self.floor(c, "%s VSD" % name, vsd, vdsat(self.look.figure("gm_id", PMOS, c, vsg, vsd,
                                                                      size)))
             out[c] = self.look.current(PMOS, c, vsg, vsd, size)
             self.copies[c].append(out[c])
+            vsd_c = self.cascode.vsd(c, self.reference[c][0], drain_v(c))
+            vsg_c = self.look.vgs(PMOS, c, out[c], c_size, vds=vsd_c)
+            self.floor(c, "%sC VSD" % name, vsd_c,
+                       vdsat(self.look.figure("gm_id", PMOS, c, vsg_c, vsd_c, c_size)))
         return out, size
+
+    def copy_gds_id(self, drain_v):
+        """Output conductance over current of a cascoded unit copy at tt, drain at drain_v:
+        the copy's gds/ID times the cascode's gds/gm."""
+        tt = self.tt
+        i_unit = self.reference[tt][0]
+        vsd_c = self.cascode.vsd(tt, i_unit, drain_v)
+        vsg_c = self.look.vgs(PMOS, tt, i_unit, self.cascode.unit, vds=vsd_c)
+        gain = (self.look.figure("gds_id", PMOS, tt, vsg_c, vsd_c, self.cascode.unit)
+                / self.look.figure("gm_id", PMOS, tt, vsg_c, vsd_c, self.cascode.unit))
+        return self.look.figure("gds_id", PMOS, tt, self.vsg_ref(tt), self.copy_vsd(tt),
+                                self.unit_p) * gain
 
     def fed_diode(self, copy_name, node, gm_id=None):
         """An NMOS diode at `node` sized for the reference current at tt, fed by its own PMOS
@@ -428,7 +518,7 @@ class Context:
         ohm = 1.0 / (2 * math.pi * g["pole_tt_khz"] * 1e3 * (c_pf + gate_pf) * 1e-12)
         r_size = rppd_size(ohm, g["resistor_w_um"])
         prefix = leg.name.upper().replace("_", "")
-        self.parts += chain("RF" + prefix, node, line, r_size)
+        self.parts += chain("RF" + prefix, node, line, r_size, rail)
         for k in range(caps):
             self.parts.append(Device("CF%s%d" % (prefix, k + 1), "cap_cmim", (line, rail),
                                      {"w_um": side, "l_um": side}))
@@ -467,9 +557,7 @@ def _tail(ctx):
 
     # supply: the feed's gds, through the diode and the filter, times the ratio
     tt = ctx.tt
-    vsd = ctx.spec["supply.vdd_v"] - diode_in[tt]
-    ripple = feed[tt] * (ctx.sensitivity
-                         + look.figure("gds_id", PMOS, tt, ctx.vsg_ref(tt), vsd, feed_size))
+    ripple = feed[tt] * (ctx.sensitivity + ctx.copy_gds_id(diode_in[tt]))
     leg.transfer = ratio * abs(ripple) * ctx.attenuation(leg)
     leg.transfer_open = ratio * abs(ripple)
     return leg
@@ -513,9 +601,8 @@ def _dac(ctx):
     tt = ctx.tt
     gate = look.vgs(NMOS, tt, feed[tt], diode)
     vsg = look.vgs(PMOS, tt, lf["unit_ua"] * 1e-6, unit, None)
-    feed_vsd = vdd - look.vgs(NMOS, tt, feed[tt], diode)
     ripple_i = lf["unit_ua"] * 1e-6 * (
-        ctx.sensitivity + look.figure("gds_id", PMOS, tt, ctx.vsg_ref(tt), feed_vsd, ctx.unit_p)
+        ctx.sensitivity + ctx.copy_gds_id(look.vgs(NMOS, tt, feed[tt], diode))
         + look.figure("gds_id", NMOS, tt, gate, vdd - vsg, sink))
     gm_diode = lf["unit_ua"] * 1e-6 * look.figure("gm_id", PMOS, tt, vsg, vsg, unit)
     leg.source_ripple = ripple_i / gm_diode
@@ -547,7 +634,7 @@ def _cmfb(ctx):
     ctx.parts += [Device("MNCD", NMOS, ("NC", "NC", "VSS", "VSS"), diode),
                   Device("MNCS", NMOS, ("CR", "NC", "VSS", "VSS"), dict(diode)),
                   Device("MNCI", NMOS, ("CMI", "NC", "VSS", "VSS"), dict(diode)),
-                  *chain("RDROP", "VDD", "CR", drop_size)]
+                  *chain("RDROP", "VDD", "CR", drop_size, "VDD")]
     ctx.filter(leg, "CR", "CMREF", "VDD")
     for c in ctx.corners:
         gate = look.vgs(NMOS, c, feed[c], diode)
@@ -561,9 +648,8 @@ def _cmfb(ctx):
 
     tt = ctx.tt
     gate = look.vgs(NMOS, tt, feed[tt], diode)
-    feed_vsd = vdd - gate
     ripple = feed[tt] * drop * (
-        ctx.sensitivity + look.figure("gds_id", PMOS, tt, ctx.vsg_ref(tt), feed_vsd, ctx.unit_p)
+        ctx.sensitivity + ctx.copy_gds_id(gate)
         + look.figure("gds_id", NMOS, tt, gate, vdd - lf["load_drop_v"], diode))
     leg.transfer = abs(ripple) * ctx.attenuation(leg)
     leg.transfer_open = abs(ripple)
@@ -584,7 +670,7 @@ def _follower(name, pin, tag):
         ratio_f = i_f / i_ref
         feed_x, feed_size = ctx.copy("MP%sX" % tag, x, 1.0 + ratio_f, lambda c: lf["v"])
         diode, feed_n, _ = ctx.fed_diode("MP%sN" % tag, "N" + tag)
-        feed_s, source_size = ctx.copy("MP%sS" % tag, pin, ratio_f, lambda c: lf["v"])
+        feed_s, source_size = ctx.copy("MP%sS" % tag, pin, ratio_f, lambda c: lf["v"], "PGF")
         sink = dict(diode)
         sink["w_um"], sink["ng"] = fingers(diode["w_um"] * ratio_f)
         def level(c, r_set):
@@ -616,11 +702,10 @@ def _follower(name, pin, tag):
 
         # supply: the feed of X through R, filtered; the source's gds through the follower
         tt = ctx.tt
-        vsg = ctx.vsg_ref(tt)
-        ripple_x = r_set * (ctx.sensitivity * lf["v"] / r_set + feed_x[tt] * look.figure(
-            "gds_id", PMOS, tt, vsg, vdd - lf["v"], feed_size))
+        ripple_x = r_set * (ctx.sensitivity * lf["v"] / r_set
+                            + feed_x[tt] * ctx.copy_gds_id(lf["v"]))
         vsg_f = look.vgs(PMOS, tt, i_f, follower, None)
-        ripple_s = feed_s[tt] * look.figure("gds_id", PMOS, tt, vsg, vdd - lf["v"], source_size) \
+        ripple_s = feed_s[tt] * ctx.copy_gds_id(lf["v"]) \
             / (i_f * look.figure("gm_id", PMOS, tt, vsg_f, lf["v"], follower))
         leg.transfer = abs(ripple_x) * ctx.attenuation(leg) + abs(ripple_s)
         leg.transfer_open = abs(ripple_x) + abs(ripple_s)
@@ -665,10 +750,10 @@ def vbe(devices, corner, ic_a, vce_v=0.75):
     return devices.vbe(corner, 1, low, vce_v) + vt * math.log(ic_a / low)
 
 
-def reference_at(devices, look, corner, typical, ratio, r1, r2, unit_p, unit_n, vdd):
-    """(PG's current, PTAT part, VBE part) in A at a corner, with the rppd at its grade, the
-    mirror's VSD error (MP2 against the MP1 diode) and the NMOS pair's VGS error (MN2 against
-    the MN1 diode) that offsets B from A."""
+def reference_at(devices, look, corner, typical, ratio, r1, r2, unit_p, unit_n, vdd, cascode):
+    """(PG's current, PTAT part, VBE part) in A at a corner, with the rppd at its grade, MP1
+    and MP2 at the VSD that their cascodes leave them, and the NMOS pair's VGS error (MN2
+    against the MN1 diode) that offsets B from A."""
     scale = rppd_scale(devices, corner, typical)
     r1, r2 = r1 * scale, r2 * scale
     vt = thermal_voltage(devices.temp_c(corner))
@@ -676,12 +761,13 @@ def reference_at(devices, look, corner, typical, ratio, r1, r2, unit_p, unit_n, 
     def state(i_q2):
         v_b = vbe(devices, corner, i_q2 / ratio) + i_q2 * r1
         i_b = i_q2 + v_b / r2
-        vsg = look.vgs(PMOS, corner, i_b, unit_p)
+        vsd = cascode.copy_vsd(corner, i_b, vdd)
+        vsg = look.vgs(PMOS, corner, i_b, unit_p, vds=vsd)
         vgs2 = look.vgs(NMOS, corner, i_b, unit_n, vds=vdd - vsg - v_b)
         vgs1 = look.vgs(NMOS, corner, i_b, unit_n)
         v_a = v_b
         for _ in range(3):
-            i_a = look.current(PMOS, corner, vsg, vdd - v_a - vgs1, unit_p)
+            i_a = look.current(PMOS, corner, vsg, vsd, unit_p)
             vgs1 = look.vgs(NMOS, corner, i_a, unit_n, vds=vgs1)
             v_a = v_b - (vgs1 - vgs2)
         i_q1 = (i_q2 / ratio) * math.exp((v_a - vbe(devices, corner, i_q2 / ratio)) / vt)
@@ -706,8 +792,14 @@ def reference_margins(sized, ctx, vdd):
         ctx.floor(c, "MN2 VDS", vdd - vsg - v_be,
                   vdsat(ctx.look.figure("gm_id", NMOS, c, vgs, vdd - vsg - v_be,
                                         _unit(sized, "MN2"))))
-        ctx.floor(c, "MP2 VSD", vdd - v_be - vgs,
-                  vdsat(ctx.look.figure("gm_id", PMOS, c, vsg, vdd - v_be - vgs, ctx.unit_p)))
+        vsd = ctx.copy_vsd(c)
+        for name, drain_v in (("MP1", vdd - vsg), ("MP2", v_be + vgs)):
+            ctx.floor(c, "%s VSD" % name, vsd,
+                      vdsat(ctx.look.figure("gm_id", PMOS, c, vsg, vsd, ctx.unit_p)))
+            vsd_c = ctx.cascode.vsd(c, i, drain_v)
+            vsg_c = ctx.look.vgs(PMOS, c, i, ctx.cascode.unit, vds=vsd_c)
+            ctx.floor(c, "%sC VSD" % name, vsd_c,
+                      vdsat(ctx.look.figure("gm_id", PMOS, c, vsg_c, vsd_c, ctx.cascode.unit)))
         # every npn13G2 is diode-connected, so its V_CE is its VBE at any supply
         sized.margins.append((c, "Q1, Q2 V_CE at %.1f V" % stress, v_be, 1.5, False))
 
@@ -764,14 +856,14 @@ def report(sized):
     for leg in sized.legs.values():
         unit, scale = ("mA", 1e3) if leg.kind == "current" else ("V", 1.0)
         lines.append("%s leg (%s): %s; pole %s; filter %.0f kohm, %d x %.2f pF to %s; supply "
-                     "at %.0f kHz %.3g %s (cap cut %.3g %s, budget %.3g %s)"
+                     "at %.0f kHz %.3g %s (cap cut %.3g %s)"
                      % (leg.name, leg.output,
                         ", ".join("%s %.4g %s" % (c, v * scale, unit)
                                   for c, v in leg.values.items()),
                         ", ".join("%s %.1f kHz" % (c, hz / 1e3) for c, hz in leg.pole_hz.items()),
                         leg.filter_ohm / 1e3, leg.caps, leg.filter_pf / leg.caps, leg.rail,
                         sized.ripple_hz / 1e3, leg.transfer, leg.unit, leg.transfer_open,
-                        leg.unit, leg.budget, leg.unit))
+                        leg.unit))
     worst = least(sized.margins)
     lines.append("least headroom margin %+.3f V: %s, %s %.3f V against %.3f V"
                  % (margin_of(worst), worst[0], worst[1], worst[2], worst[3]))
@@ -808,8 +900,7 @@ def record_data(sized):
                           "values": {c: _r(v) for c, v in leg.values.items()},
                           "pole_khz": {c: _r(hz / 1e3) for c, hz in leg.pole_hz.items()},
                           "supply_transfer": _r(leg.transfer),
-                          "supply_transfer_open": _r(leg.transfer_open),
-                          "supply_budget": _r(leg.budget), "unit": leg.unit}
+                          "supply_transfer_open": _r(leg.transfer_open), "unit": leg.unit}
     return {"cell": "bias_gen", "kit": sizing.KIT,
             "bias": {"vdd_v": sized.spec["supply.vdd_v"],
                      "reference_ua": _r(sized.reference[sized.tt][0] * 1e6),

@@ -11,8 +11,10 @@ import numpy
 FEMTO = 1e-15
 SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([fpnum]?)", re.IGNORECASE)
-LINE_KIND = re.compile(r"(X|Rw|Cw|Rfloat)\d+")
-DEVICE_NODES = {"rppd": (3,), "cap_cmim": (2, 3), "npn13g2": (4,)}
+# Magic numbers its devices X0.. and keeps a schematic name where it has one (XQ1)
+LINE_KIND = re.compile(r"(X|Rw|Cw|Rfloat)\d+|(X)[A-Za-z]+\d+")
+DEVICE_NODES = {"rppd": (3,), "cap_cmim": (2, 3), "npn13g2": (4,), "sg13_hv_nmos": (4,),
+                "sg13_hv_pmos": (4,)}
 LIMIT_KEYS = ("pair_limit_pct", "coupling_limit_ff", "cap_return_limit_ohm")
 CELL_KEYS = ("pairs", "lo", "into", "ground")
 
@@ -105,10 +107,11 @@ def parse_netlist(path, cell):
             raise BalanceError("%s: line outside .subckt %s: %s" % (where, cell, line.strip()))
 
         # devices and wires
-        kind = LINE_KIND.fullmatch(head)
-        if not kind:
+        match = LINE_KIND.fullmatch(head)
+        if not match:
             raise BalanceError("%s: unknown line kind: %s" % (where, line.strip()))
-        if kind[1] == "X":
+        kind = match[1] or match[2]
+        if kind == "X":
             netlist.devices.append(parse_device(fields, where))
             netlist.nodes.update(netlist.devices[-1].nodes)
             continue
@@ -119,10 +122,10 @@ def parse_netlist(path, cell):
         if value is None:
             raise BalanceError("%s: %s value %r is not a number" % (where, head, fields[3]))
         # Magic ties each floating node to 0 through an Rfloat of 1e15 ohm; no figure uses them.
-        if kind[1] == "Rfloat":
+        if kind == "Rfloat":
             continue
         netlist.nodes.update(fields[1:3])
-        target = netlist.resistors if kind[1] == "Rw" else netlist.capacitors
+        target = netlist.resistors if kind == "Rw" else netlist.capacitors
         target.append((head, fields[1], fields[2], value))
 
     if state == "before":

@@ -18,7 +18,11 @@ XREP drep dacg vdd vdd sg13_hv_pmos w={dac_w} l={dac_l} ng={dac_ng} m=15
 VREP vdd drep dc 0.9
 Xdut vdd 0 tail dacg cmref cmi vblo vbrf bias_gen
 
-.option gmin=1e-15 itl1=500
+* rshunt: 1 Tohm from every node to ground, so that a node with no DC path (a filter cap's
+* plate cut from its line) still has an operating point. gmin 1e-10 S: at the default the .op
+* of the extracted cell failed at ff_hot and, with 1e-15, at ff_cold; 0.1 nA a volt moves no
+* figure in its fifth digit.
+.option itl1=500 gmin=1e-10 rshunt=1e12
 .control
 op
 let i_tail_ma = -i(vtail) * 1000
@@ -45,15 +49,13 @@ echo "cmfb_ripple_mv_v = $&cmfb_ripple_mv_v"
 echo "vblo_ripple_mv_v = $&vblo_ripple_mv_v"
 echo "vbrf_ripple_mv_v = $&vbrf_ripple_mv_v"
 
-* reference drift from -40 to 85 C, CMI's current
-option temp = -40
-op
-let cold = -i(vcmi)
-set cold_a = "$&cold"
-option temp = 85
-op
-let hot = -i(vcmi)
-let drift_ppm_per_c = (hot - $cold_a) / ((hot + $cold_a) / 2) / 125 * 1e6
+* reference drift from -40 to 85 C, CMI's current; a sweep of temperature, since each point
+* starts from the last and a lone .op at 85 C failed to converge at ff_cold
+dc temp -40 85 5
+let icmi = -i(vcmi)
+let cold = icmi[0]
+let hot = icmi[length(icmi) - 1]
+let drift_ppm_per_c = (hot - cold) / ((hot + cold) / 2) / 125 * 1e6
 echo "drift_ppm_per_c = $&drift_ppm_per_c"
 .endc
 .end

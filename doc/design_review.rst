@@ -1,11 +1,13 @@
 Design review of lean-bias
 ==========================
 
-The findings R1..R31 of the design reviews of the plan (the architecture document) and of the
+The findings R1..R39 of the design reviews of the plan (the architecture document) and of the
 first landing, with the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. R11..R16 came from the second review of the plan (issue 4) and the
 points found in its runs; R17..R25 from the review of the first landing and of the changed
-plan, and R26..R31 from its third turn (bias distribution, DAC, CMFB, order of work).
+plan, R26..R31 from its third turn (bias distribution, DAC, CMFB, order of work), and
+R32..R39 from the extracted bias_gen (rails, cascodes, the sizer's figure, the cap faults, the
+CMFB's poles, cost).
 Severity: high where the block would miss a binding row or be damaged unseen, medium where a
 figure or a check would be wrong, low for bookkeeping.
 
@@ -228,10 +230,11 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
        to VSS a budget term, below 45 fF for the dac leg
      - the bias bench's dac-leg supply row on extracted bias_gen, with the gate line's
        capacitance to VSS read from the rc netlist
-     - partly: the layout puts the gate line on the top plates and VDD on the Metal5 bottom
-       plates, and the sizer budgets 45 fF in the dac-leg cap; the extracted gate line has
-       68.2 fF to VSS (miss:bias:dac_gate_line_c), and the bias bench reads 6.2 uA/V of
-       full-scale ripple at tt against the sizer's 3.5 uA/V budget
+     - covered: the gate line is on the top plates, VDD on the Metal5 bottom plates and a Metal5
+       sheet on VDD under the whole cap column; the redrawn extraction gives DACG 26.1 fF to VSS
+       (``studies/bias_rails/run.py`` on signoff's rc netlist, 2026-12-22) and the dac row
+       1.97 / 1.49 / 2.69 uA/V (tt / ss_hot / ff_cold) against 3.523; the 2.0 uA/V target is
+       missed at ff_cold (miss:bias:dac_leg_55db)
    * - R27 filter-cap faults
      - with the dac cap open spec:psrr stays at 42.4 to 54.0 dB; spec:psrr_mc would need about
        1.8 mA/V of tail ripple at 3 mV of quad offset, against about 1 %/V from an unfiltered mirror
@@ -239,9 +242,10 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - the bias bench prints each leg's supply transfer at 1 MHz on bias_gen, project rows hold
        it to the sizer's budget, and the two faults fail those rows
      - open_filter_cap and open_tail_filter_cap on the leg rows
-     - waits: the layout and the bias bench exist, but the leg supply rows are stretch rows
-       above their budgets, so neither fault has a binding row to fail yet; spec:psrr and
-       spec:psrr_mc are listed misses with these figures
+     - covered: both faults are [[fault]] entries on the binding leg rows; with the cut the
+       bench reads dac 12.2 / 10.6 / 14.3 uA/V against 3.523 and tail 13.4 / 12.3 / 14.9 uA/V
+       against 8.1 (signoff sim on the patched copies); spec:psrr and spec:psrr_mc are listed
+       misses with the figures of this row
    * - R28 CMFB pair
      - T = G x 449 ohm: 40 dB needs G >= 0.223 S, 15 to 19 mA at the tables' highest gm/ID; at
        1.16 mA T is at most 7.9 (18 dB)
@@ -265,7 +269,8 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - fault reruns counted in the budget; the filter-cap faults rerun only bias-bench runs
        (R27); .op and .ac timed on the extracted rx_mixer
      - the budget document's row for each fault's rerun; CI's printed duration
-     - waits: the faults; the budget document will count each rerun as its fault lands
+     - partly: the two filter-cap faults rerun the bias bench alone (three corners each,
+       counted in the budget document); open_dac_msb waits for the dac cell
    * - R31 RL with the sense pair
      - tt, code +15: the 2 x 25 kohm sense pair gives DeltaV_d = 0.965 RL I_DAC, and the DAC
        form reads 11.66 % against 12.00 % from the device currents, alike at every corner
@@ -275,6 +280,78 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - the dac bench's schematic check against the device currents at codes +15 and -15,
        within 1 %
      - waits: dac cell, with the estimator repair of R25
+   * - R32 bias nets beside the other rail
+     - first extracted bias_gen (rc, tt): PG 58.8 fF to VSS and 111 fF to VSS-referenced nets,
+       PG at 12.6 kohm at 1 MHz; every leg 2 to 4 times over its budget (tail 21.5, dac
+       6.23 uA/V, cmfb 19.6, VB_LO 24.1, VB_RF 20.1 mV/V)
+     - high
+     - each bias net leaves its device towards its own rail: VDD-referenced nets on lanes over
+       an NWell tied to VDD between VDD rails, all others on lanes between VSS rails on the
+       other side of the devices, so no lane of one kind runs beside one of the other
+     - the bias bench on the redrawn extracted cell at three corners (leg rows binding);
+       ``studies/bias_rails/run.py`` for each net's capacitance to each rail
+     - covered: PG 28.8 fF to VSS and 2.3 fF to VSS-referenced nets; tail 4.44 / 3.70 / 5.42,
+       dac 1.97 / 1.49 / 2.69 uA/V, cmfb 4.40 / 3.73 / 5.34, VB_LO 6.84 / 6.24 / 7.60, VB_RF
+       5.67 / 5.20 / 6.28 mV/V (tt / ss_hot / ff_cold, signoff sim, 2026-12-22); the hand
+       transfer against the extracted cell waits for the issue after this one
+   * - R33 PG's coupling to the copies' drains
+     - 92.6 fF of PG's coupling goes to the drains of the ten copies it gates; left in place it
+       puts cmfb at 10.59 mV/V against 9.133
+     - high
+     - a PMOS cascode on every copy of PG (MP1 and MP2 too), its gate PC one diode VSG under
+       VDD from an rppd-fed PMOS diode, so each copy's drain follows VDD; the followers' source
+       feeds on a filtered copy of PG (PGF, its cap to VDD); the VDD-referenced rppd chains
+       (RDROP, RFCMFB, RFDAC, RFPG, RPC) on an NWell tied to VDD, bulk on VDD
+     - the schematic bias bench (``tests/test_bias_bench.py``) and the extracted one
+     - covered: schematic tail 9.47 to 2.88 uA/V and dac 2.13 to 0.98 uA/V at tt; PG's
+       coupling to VSS-referenced nets 111 to 2.3 fF extracted; the kit's LVS matches the
+       rppd bulk on the NWell
+   * - R34 no figure for the sizer to refuse on
+     - the schematic's bench carries pre_layout=1 overlap and read over three fixed limits;
+       the hand transfer tracked neither
+     - medium
+     - the sizer's prediction is held under each fixed row limit
+       (``tests/test_size_bias.py``); the refusal against the extracted devices and wiring
+       budgets is the next issue's
+     - ``tests/test_size_bias.py``, ``tests/test_bias_bench.py`` (tail and dac within 3 dB
+       of the schematic .ac)
+     - partly: the schematic now reads under every limit (tail 2.88, dac 0.98 uA/V at tt)
+   * - R35 one of seven dac caps
+     - one cap of seven cut moves the dac leg 15 %, under its row
+     - medium
+     - the seven top plates hang from one TopMetal1 spine reached by one branch, which
+       open_filter_cap cuts
+     - [[fault]] open_filter_cap on bias_dac_supply
+     - covered: 12.2 / 10.6 / 14.3 uA/V with the branch cut
+   * - R36 tail-cap fault only 3 times
+     - MNT's 3.1 to 3.4 pF stays on NTF after the cut
+     - medium
+     - the tail row tightened to 1.5 times its worst extracted corner: 8.1 uA/V (5.42 at
+       ff_cold); the PG cap to VDD stays unused, since it would hide the cut
+     - [[fault]] open_tail_filter_cap on bias_tail_supply
+     - covered: 13.4 / 12.3 / 14.9 uA/V with the cut, against 8.1
+   * - R37 CMFB diode pole
+     - the tail mirror's diode node sits at 26.4 MHz (1 um sink) or 6.95 MHz (2 um): 60 deg
+       needs a unity-gain frequency at or under 10.5 or 3.6 MHz
+     - high
+     - the three-pole condition in the CMFB's sizer
+     - the cmfb bench's loop gain and phase margin
+     - waits: cmfb cell
+   * - R38 operating points on the block
+     - every .op of the joined extracted cells fell back to gmin stepping, 3.85 to 5.61 s
+     - high
+     - ``[spice] options = "klu"`` in signoff/rx_mixer.toml; the psrr average over 17
+       distinct LO states
+     - the budget document, timed on the joined deck
+     - partly: KLU is set for every run; the joined redrawn deck is timed in the budget
+       document; the psrr bench waits
+   * - R39 transient points on the block
+     - 30 to 35 ms a point on the joined extracted cells (5.4 to 6.8 ms with KLU)
+     - high
+     - KLU; the fewest, widest fingers; the noise transients on the core with the bias cells
+       as port equivalents
+     - the budget document's counts and ms a point (``studies/joined_cost/run.py``)
+     - partly: counted for the redrawn cell in the budget document; the noise method waits
 
 Second review of the plan
 -------------------------

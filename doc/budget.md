@@ -45,6 +45,40 @@ crossings, on 8 workers; one ngspice process a run, one thread each. Clean-clone
 Each npn13G2 op starts cold, so a point there costs about 3 ms of one core against about 0.05 ms
 for a step of a MOS DC sweep. Before the crossings the four took 3.5, 3.0, 7.7 and 0.1 s.
 
+## Extracted size
+
+Instances and wiring elements of signoff's rc netlists, counted by `studies/joined_cost/run.py`.
+Magic extracts each MOS finger as an instance of its own.
+
+| cell | MOS | npn13G2 | rppd | cap_cmim | wire R | C |
+|---|---|---|---|---|---|---|
+| bias_gen, first layout (signoff run of 2026-12-22 on main 7e66404) | 196 | 9 | 85 | 11 | 1 715 | 2 005 |
+| bias_gen, redrawn with cascodes and rail lanes (signoff run of 2026-12-22) | 239 | 15 | 110 | 12 | 2 360 | 2 010 |
+| gilbert_core | 0 | 14 | 8 | 2 | 174 | 101 |
+
+The redraw added 11 cascodes (43 fingers), six dummy npn13G2, the cascode gate's rppd and the
+PGF filter, and 645 wire resistors, most of them on the two lane fields.
+
+## Joined deck
+
+`studies/joined_cost/run.py` joins the extracted bias_gen and gilbert_core in one deck at tt:
+bias_gen's TAIL into the core, VBLO and VBRF under the LO and RF sources of core_gain, DACG
+into a full-scale replica. One ngspice thread, KLU, nothing else running:
+
+| run | netlists | points | seconds (wall) | ms a point |
+|---|---|---|---|---|
+| .op (dynamic gmin stepping) | redrawn bias_gen and the core | 1 | 2.06 | |
+| .ac at 1 MHz from VDD | same | 1 | 1.57 | |
+| transient, 20 ps maximum step | same | 2 008 | 29.41 | 14.6 |
+| transient, 20 ps, KLU | first bias_gen and the core | 2 008 | 29.01 | 14.4 |
+| transient, 20 ps, default solver | first bias_gen and the core | 508 | 22.08 | 43.5 |
+
+The plan's 5.4 to 6.8 ms a point with KLU (design review R39) is not reached on this machine:
+a point costs 14.4 ms on the first cell and 14.6 ms on the redrawn one, whose 43 more MOS
+fingers cost about as much as KLU saved elsewhere. Model evaluation takes 18.0 of the 27.1 s of
+a 2 000-point KLU run. Each figure is one run; the time a Newton iteration spent in the models
+varied by about 40 % between runs.
+
 ## Runs of this landing
 
 | run | netlist | points | ms a point | core-seconds |
@@ -64,12 +98,15 @@ for a step of a MOS DC sweep. Before the crossings the four took 3.5, 3.0, 7.7 a
 | make build: `size mixer --check` | none (table lookups, 252 stack points a pass) | | | about 12 (one core) |
 | make build: `size bias --check` | none (table lookups at 7 corners and crossings) | | | about 9 (one core) |
 | pytest: tests/test_bias_bench.py, bias_gen schematic | .op and .ac at tt, ss_hot, ff_cold, ss_cold; one .ac of the tail filter | 5 runs | | about 8 (3 runs in parallel) |
-| signoff: bias, tt, ss_hot, ff_cold | extracted bias_gen, "rc", 1 773 wire resistors | 3 .op, one .ac point, 2 more .op for the drift, a corner | | a few seconds a corner |
+| signoff: bias, tt, ss_hot, ff_cold | extracted bias_gen, "rc", 2 360 wire resistors, KLU | 2 .op, one .ac point, a 26-point temperature sweep, a corner | | 12 to 14 a corner (one run alone) |
+| signoff: faults open_filter_cap and open_tail_filter_cap (the bias bench on the patched copy, three corners each, with its layout, lvs and pex) | patched bias_gen | 6 bias runs | | within the faults' 84 s wall |
+| studies/bias_crossings/run.py (by hand, not in CI) | signoff's extracted bias deck at the four crossings | 4 bias runs | | about 15 each |
+| studies/joined_cost/run.py (by hand, not in CI) | joined extracted bias_gen and core | .op, .ac, 2 008 transient points | | 33 |
 | make explain: bias_gen's legs | bias_gen schematic, the bias bench | 3 runs | | under 3 |
 | make explain and pytest: tests/test_explain.py, tests/test_stack.py | gilbert_core schematic, .op | 3 + 2 .op runs | | under 2 |
 | pytest: tests/test_size_mixer.py | none (three sizer runs) | | | about 45 |
 
-ngspice in one signoff run: about 112 core-seconds of the 80 core-minutes the plan allows.
+ngspice in one signoff run: about 230 core-seconds of the 80 core-minutes the plan allows.
 
 ## CI
 

@@ -343,8 +343,9 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - ``[spice] options = "klu"`` in signoff/rx_mixer.toml; the psrr average over 17
        distinct LO states
      - the budget document, timed on the joined deck
-     - partly: KLU is set for every run; the joined redrawn deck is timed in the budget
-       document; the psrr bench waits
+     - partly: KLU is set for every run but the bias bench, whose .op failed to converge with
+       it at ff_hot and on a cut-cap copy and which runs on Sparse (29 s a corner against
+       8 s); the joined redrawn deck is timed in the budget document; the psrr bench waits
    * - R39 transient points on the block
      - 30 to 35 ms a point on the joined extracted cells (5.4 to 6.8 ms with KLU)
      - high

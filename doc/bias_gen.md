@@ -193,7 +193,7 @@ lanes between two rails of its own, so a lane of one kind never runs beside a la
 - Every rppd chain runs as one segment a band, each joined to the next at alternate ends on
   Metal1, so only its two end nodes reach lanes.
 - The NWell ties under the VDD rails are short pieces where no stub passes. A continuous
-  contact column stalled Magic's resistance extraction for over ten minutes.
+  contact column kept Magic's resistance extraction busy for ten minutes, when we stopped it.
 - Area 268 590 um2 (signoff's figure), most of it the caps. DRC is clean on the kit's decks.
   signoff lvs and pex ("rc") pass, and the kit's KLayout LVS gives a match.
 - The ring has the exposure that miss:layout:guard_ring_psd names for gilbert_core: a missing
@@ -219,6 +219,8 @@ DC figures:
   / 2.65 uA/V, cmfb 3.96 / 4.98 / 3.69 / 5.38 mV/V, VB_LO 6.03 / 7.87 / 5.98 / 7.96 mV/V and
   VB_RF 5.02 / 6.50 / 4.99 / 6.55 mV/V (ss_cold / ff_hot / fast_active / slow_active), and
   every DC figure lies within 2 % of its prediction.
-- The bench's .op of the extracted cell failed to converge at ff_hot with ngspice's default
-  gmin and at ff_cold with 1e-15 S; it runs with gmin 1e-10 S, which moved no figure of the
-  seven points in its fifth digit.
+- The bench's .op of the extracted cell failed to converge with KLU at ff_hot (default gmin),
+  at ff_cold (gmin 1e-15 S) and, on the open_filter_cap copy, in the temperature sweep at
+  -40 C (gmin 1e-10 S). The bench therefore runs on Sparse 1.3 with gmin 1e-10 S, which
+  converged on all 13 decks tried (seven points, both cut-cap copies at three corners) and
+  gave the same figures within 0.2 %, at about 29 s a run against 8 s.

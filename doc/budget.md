@@ -74,8 +74,8 @@ into a full-scale replica. One ngspice thread, KLU, nothing else running:
 | transient, 20 ps, default solver | first bias_gen and the core | 508 | 22.08 | 43.5 |
 
 The plan's 5.4 to 6.8 ms a point with KLU (design review R39) is not reached on this machine:
-a point costs 14.4 ms on the first cell and 14.6 ms on the redrawn one, whose 43 more MOS
-fingers cost about as much as KLU saved elsewhere. Model evaluation takes 18.0 of the 27.1 s of
+a point costs 14.4 ms on the first cell and 14.6 ms on the redrawn one, which has 43 more MOS
+fingers. Model evaluation takes 18.0 of the 27.1 s of
 a 2 000-point KLU run. Each figure is one run; the time a Newton iteration spent in the models
 varied by about 40 % between runs.
 
@@ -98,15 +98,15 @@ varied by about 40 % between runs.
 | make build: `size mixer --check` | none (table lookups, 252 stack points a pass) | | | about 12 (one core) |
 | make build: `size bias --check` | none (table lookups at 7 corners and crossings) | | | about 9 (one core) |
 | pytest: tests/test_bias_bench.py, bias_gen schematic | .op and .ac at tt, ss_hot, ff_cold, ss_cold; one .ac of the tail filter | 5 runs | | about 8 (3 runs in parallel) |
-| signoff: bias, tt, ss_hot, ff_cold | extracted bias_gen, "rc", 2 360 wire resistors, KLU | 2 .op, one .ac point, a 26-point temperature sweep, a corner | | 12 to 14 a corner (one run alone) |
-| signoff: faults open_filter_cap and open_tail_filter_cap (the bias bench on the patched copy, three corners each, with its layout, lvs and pex) | patched bias_gen | 6 bias runs | | within the faults' 84 s wall |
+| signoff: bias, tt, ss_hot, ff_cold | extracted bias_gen, "rc", 2 360 wire resistors, Sparse (the deck overrides KLU, whose .op failed at ff_hot) | 2 .op, one .ac point, a 26-point temperature sweep, a corner | | 29 a corner (8 with KLU), one run alone |
+| signoff: faults open_filter_cap and open_tail_filter_cap (the bias bench on the patched copy, three corners each, with its layout, lvs and pex) | patched bias_gen | 6 bias runs | | about 175 |
 | studies/bias_crossings/run.py (by hand, not in CI) | signoff's extracted bias deck at the four crossings | 4 bias runs | | about 15 each |
 | studies/joined_cost/run.py (by hand, not in CI) | joined extracted bias_gen and core | .op, .ac, 2 008 transient points | | 33 |
 | make explain: bias_gen's legs | bias_gen schematic, the bias bench | 3 runs | | under 3 |
 | make explain and pytest: tests/test_explain.py, tests/test_stack.py | gilbert_core schematic, .op | 3 + 2 .op runs | | under 2 |
 | pytest: tests/test_size_mixer.py | none (three sizer runs) | | | about 45 |
 
-ngspice in one signoff run: about 230 core-seconds of the 80 core-minutes the plan allows.
+ngspice in one signoff run: about 375 core-seconds of the 80 core-minutes the plan allows.
 
 ## CI
 

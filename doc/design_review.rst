@@ -291,7 +291,7 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - the bias bench on the redrawn extracted cell at three corners (leg rows binding);
        ``studies/bias_rails/run.py`` for each net's capacitance to each rail
      - covered: PG 28.8 fF to VSS and 2.3 fF to VSS-referenced nets; tail 4.44 / 3.70 / 5.42,
-       dac 1.97 / 1.49 / 2.69 uA/V, cmfb 4.40 / 3.73 / 5.34, VB_LO 6.84 / 6.24 / 7.60, VB_RF
+       dac 1.97 / 1.49 / 2.69 uA/V, cmfb 4.40 / 3.73 / 5.35, VB_LO 6.84 / 6.24 / 7.60, VB_RF
        5.67 / 5.20 / 6.28 mV/V (tt / ss_hot / ff_cold, signoff sim, 2026-12-22); the hand
        transfer against the extracted cell waits for the issue after this one
    * - R33 PG's coupling to the copies' drains

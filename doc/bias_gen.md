@@ -106,11 +106,12 @@ every corner. The others are the first sizing's budgets.
 |---|---|---|---|---|---|
 | tail | 8.1 uA/V | 2.87 uA/V | 2.88 uA/V | 4.44 / 3.70 / 5.42 uA/V | 13.4 / 12.3 / 14.9 uA/V |
 | dac, full scale | 3.523 uA/V | 2.23 uA/V | 0.98 uA/V | 1.97 / 1.49 / 2.69 uA/V | 12.2 / 10.6 / 14.3 uA/V |
-| cmfb drop | 9.133 mV/V | 3.48 mV/V | 3.23 mV/V | 4.40 / 3.73 / 5.34 mV/V | |
-| VB_LO | 21.53 mV/V | 4.79 mV/V | 3.56 mV/V | 6.84 / 6.24 / 7.61 mV/V | |
+| cmfb drop | 9.133 mV/V | 3.48 mV/V | 3.23 mV/V | 4.40 / 3.73 / 5.35 mV/V | |
+| VB_LO | 21.53 mV/V | 4.79 mV/V | 3.56 mV/V | 6.84 / 6.24 / 7.60 mV/V | |
 | VB_RF | 14.36 mV/V | 3.44 mV/V | 2.78 mV/V | 5.67 / 5.20 / 6.28 mV/V | |
 
-- Extracted figures are from `signoff run signoff/rx_mixer.toml` of 2026-12-22 (spec/values.csv),
+- Extracted figures are from the clean-clone CI run of 2026-12-22 (`signoff run`,
+  spec/values.csv),
   the cap-cut ones from `signoff sim` on the copies patched by tests/faults/open_filter_cap.patch
   and open_tail_filter_cap.patch. The schematic ones are `signoff sim ... bias --schematic`.
 - The first extraction read tail 21.5, dac 6.23 uA/V, cmfb 19.6, VB_LO 24.1 and VB_RF
@@ -194,15 +195,17 @@ lanes between two rails of its own, so a lane of one kind never runs beside a la
   Metal1, so only its two end nodes reach lanes.
 - The NWell ties under the VDD rails are short pieces where no stub passes. A continuous
   contact column kept Magic's resistance extraction busy for ten minutes, when we stopped it.
-- Area 268 590 um2 (signoff's figure), most of it the caps. DRC is clean on the kit's decks.
-  signoff lvs and pex ("rc") pass, and the kit's KLayout LVS gives a match.
+- Area 268 590 um2 (signoff's figure; 148 610 um2 before the redraw), most of it the caps:
+  12 cap_cmim of 70 x 70 um, 58 800 um2 of MIM and 88.3 pF at tt (51.5 pF on DACG, 7.36 pF on
+  each other line), in two columns with their sheets. DRC is clean on the kit's decks. signoff
+  lvs and pex ("rc") pass, and the kit's KLayout LVS gives a match.
 - The ring has the exposure that miss:layout:guard_ring_psd names for gilbert_core: a missing
   pSD strip on it is seen by no check until the layout check exists.
 
 ## Extracted
 
-`signoff run signoff/rx_mixer.toml`, 2026-12-22, and `signoff sim ... bias --corner C` for the
-DC figures:
+The clean-clone CI run of 2026-12-22 (`signoff run signoff/rx_mixer.toml`, the bias bench's
+run logs):
 
 | figure | tt | ss_hot | ff_cold | predicted, tt |
 |---|---|---|---|---|
@@ -211,7 +214,7 @@ DC figures:
 | cmfb drop | 0.901 V | 0.905 V | 0.900 V | 0.900 V |
 | VB_LO | 2.329 V | 2.362 V | 2.297 V | 2.350 V |
 | VB_RF | 1.680 V | 1.697 V | 1.663 V | 1.690 V |
-| reference drift (CMI, -40 to 85 C) | -45.4 ppm/C | -23.0 ppm/C | -61.1 ppm/C | |
+| reference drift (CMI, -40 to 85 C) | -45.4 ppm/C | -23.1 ppm/C | -61.2 ppm/C | |
 
 - Every leg's DC figure is within 2 % of its prediction at the three corners.
 - At the four crossings (`studies/bias_crossings/run.py` on signoff's extracted deck, once,

@@ -75,6 +75,7 @@ build/netlist/%.cdl: build/netlist/%.spice install
 layouts: $(foreach c,$(CELLS),build/gds/$(c).gds)
 
 build/gds/%.gds: layout/%.py sizing/%.yaml lean_bias/layout/draw.py lean_bias/layout/place.py \
+    lean_bias/layout/rails.py \
     lean_bias/sizing.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONPATH=$(CURDIR) klayout -zz -r $< \

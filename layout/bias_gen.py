@@ -12,6 +12,7 @@ import klayout.db as db  # noqa: E402
 from lean_bias import sizing  # noqa: E402
 from lean_bias.layout.draw import Drawer, snap  # noqa: E402
 from lean_bias.layout.place import cont_col, cont_row, guard_ring  # noqa: E402
+from lean_bias.layout.rails import referenced_to_vdd  # noqa: E402
 
 OUT = globals().get("out", None) or os.path.join(ROOT, "build/gds/bias_gen.gds")
 REC = globals().get("record", None) or os.path.join(ROOT, "sizing/bias_gen.yaml")
@@ -23,7 +24,6 @@ PCELL = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "npn13G2": "npn13G2
 # Nets referenced to VDD leave their devices to the right, onto Metal3 lanes over an NWell tied
 # to VDD between VDD rails; every other net leaves to the left, onto lanes between VSS rails.
 # So no lane of one kind ever runs beside a lane of the other.
-VDD_NETS = {"VDD", "PG", "PGF", "PC", "DACG", "DP", "CR", "CMREF"}
 
 # Interleaved pairs (fingers or units alternate) and the common-centroid reference.
 PAIRS = [("MP1", "MP2"), ("MN1", "MN2")]
@@ -59,9 +59,7 @@ def um(v):
 
 
 def side(net):
-    if net in VDD_NETS or (net.startswith("MP") and net.endswith("K")):
-        return "R"
-    return "L"
+    return "R" if referenced_to_vdd(net) else "L"
 
 
 def load(path):

@@ -42,7 +42,8 @@ def test_hand_sums(tmp_path):
 
 @pytest.mark.parametrize("order", [FORWARD, BACKWARD])
 def test_chain_middles_in_both_orders(tmp_path, order):
-    netlist = bias_rails.read(write_case(tmp_path, zip(FORWARD, order)))
+    path = write_case(tmp_path, zip(FORWARD, order))
+    netlist = bias_rails.parse_netlist(path, bias_rails.CELL)
     classes, reaches = bias_rails.classify(netlist)
     assert classes["NET_0_18_10_5"] == "VDD-referenced"
     assert classes["NET_0_18_20_5"] == "VSS-referenced"
@@ -51,7 +52,7 @@ def test_chain_middles_in_both_orders(tmp_path, order):
 
 def test_middle_reaching_both_classes(tmp_path, capsys):
     path = write_case(tmp_path, [(FORWARD[1], "X2 net_0_18_10_5 ng__a_0_4t0 VSS")])
-    result = bias_rails.rows(bias_rails.read(path))[0]
+    result = bias_rails.rows(bias_rails.parse_netlist(path, bias_rails.CELL))[0]
     assert result["PG"][2:5] == pytest.approx([1, 4.5, 0.25 + 0.125])
 
     assert bias_rails.main([str(path)]) == 0

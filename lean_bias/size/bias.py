@@ -286,12 +286,11 @@ class Cascode:
     the diode MPB from VDD, so PC sits one VSG_b under VDD and follows it. Every cascode runs at
     the unit's density, so each copy's VSD is VSG_b less the cascode's VSG at any corner."""
 
-    def __init__(self, spec, devices, look, tt, unit, bias, r_size, i_ref, vdd):
+    def __init__(self, spec, devices, look, tt, unit, bias, r_size, vdd):
         self.spec, self.devices, self.look, self.tt = spec, devices, look, tt
-        self.unit, self.bias, self.r_size, self.i_ref, self.vdd = unit, bias, r_size, i_ref, vdd
+        self.unit, self.bias, self.r_size, self.vdd = unit, bias, r_size, vdd
         self.parts = [Device("MPB", PMOS, ("PC", "PC", "VDD", "VDD"), dict(bias)),
                       *chain("RPC", "PC", "VSS", r_size, "VDD")]
-        self.bias_a = {}
 
     @classmethod
     def sized(cls, spec, devices, look, tt, i_ref, vdd):
@@ -305,24 +304,22 @@ class Cascode:
         bias = mos("", PMOS, "", "", "", "", i_b / table.at("id_w", l_b, vsg_b, vsg_b), l_b).size
         r_size = rppd_size((vdd - look.vgs(PMOS, tt, i_b, bias)) / i_b,
                            g["resistor_w_um"])
-        return cls(spec, devices, look, tt, unit, bias, r_size, i_ref, vdd)
+        return cls(spec, devices, look, tt, unit, bias, r_size, vdd)
 
-    def gate_vsg(self, corner, vdd=None):
-        """VSG_b of MPB at a corner: its current is (VDD - VSG_b) over the rppd."""
+    def gate(self, corner, vdd=None):
+        """(VSG_b, current) of MPB at a corner: its current is (VDD - VSG_b) over the rppd."""
         vdd = self.vdd if vdd is None else vdd
         r = rppd_ohm(self.r_size) * rppd_scale(self.devices, corner, self.tt)
         i_b = self.spec.group("bias_gen")["cascode_bias_ua"] * 1e-6
         for _ in range(8):
             vsg = self.look.vgs(PMOS, corner, i_b, self.bias)
             i_b = (vdd - vsg) / r
-        if vdd == self.vdd:
-            self.bias_a[corner] = i_b
-        return vsg
+        return vsg, i_b
 
     def copy_vsd(self, corner, i_unit, vdd=None):
         """VSD of a copy under its cascode at a corner, the unit carrying i_unit."""
-        return self.gate_vsg(corner, vdd) - self.look.vgs(PMOS, corner, i_unit, self.unit,
-                                                           vds=0.6)
+        return self.gate(corner, vdd)[0] - self.look.vgs(PMOS, corner, i_unit, self.unit,
+                                                          vds=0.6)
 
     def vsd(self, corner, i_unit, drain_v, vdd=None):
         """VSD of a cascode whose drain sits at drain_v."""
@@ -418,7 +415,7 @@ def size(spec, legs_file, devices, asked=LEGS, ripple_hz=1e6):
 
     supply = {}
     for c in corners:
-        supply[c] = 2 * reference[c][0] + sum(ctx.copies[c]) + cascode.bias_a[c]
+        supply[c] = 2 * reference[c][0] + sum(ctx.copies[c]) + cascode.gate(c)[1]
     sized = BiasSizing(spec, asked, ripple_hz, tt, reference, slope, r1, r2, parts, legs,
                        supply, ctx.margins, [], cascode, pg_filter)
     reference_margins(sized, ctx, vdd)
@@ -494,14 +491,14 @@ class Context:
 
     def fed_diode(self, copy_name, node, gm_id=None):
         """An NMOS diode at `node` sized for the reference current at tt, fed by its own PMOS
-        copy of PG; (diode size, corner -> feed current, feed size)."""
+        copy of PG; (diode size, corner -> feed current)."""
         g, i_ref = self.g, self.legs_file["reference_ua"] * 1e-6
         diode = mos("", NMOS, node, node, "VSS", "VSS",
                     width_for(self.devices, NMOS, self.tt, i_ref, gm_id or g["mirror_gm_id"],
                               g["mirror_l_um"], 1.0), g["mirror_l_um"]).size
-        feed, feed_size = self.copy(copy_name, node, 1.0,
-                                    lambda c: self.look.vgs(NMOS, c, self.reference[c][0], diode))
-        return diode, feed, feed_size
+        feed, _ = self.copy(copy_name, node, 1.0,
+                            lambda c: self.look.vgs(NMOS, c, self.reference[c][0], diode))
+        return diode, feed
 
     def floor(self, corner, what, value, limit):
         self.margins.append((corner, what, value, limit, True))
@@ -540,7 +537,7 @@ def _tail(ctx):
     lf, g, look = ctx.legs_file["tail"], ctx.g, ctx.look
     i_ref = ctx.legs_file["reference_ua"] * 1e-6
     ratio = lf["fixed_ma"] * 1e-3 / i_ref
-    diode, feed, feed_size = ctx.fed_diode("MPT", "NT", g["tail_gm_id"])
+    diode, feed = ctx.fed_diode("MPT", "NT", g["tail_gm_id"])
     diode_in = {c: look.vgs(NMOS, c, feed[c], diode) for c in ctx.corners}
     sink = dict(diode)
     for _ in range(3):
@@ -567,7 +564,7 @@ def _dac(ctx):
     leg = Leg("dac", "DACG", "current")
     lf, g, look = ctx.legs_file["dac"], ctx.g, ctx.look
     vdd = ctx.spec["supply.vdd_v"]
-    diode, feed, _ = ctx.fed_diode("MPD", "ND")
+    diode, feed = ctx.fed_diode("MPD", "ND")
     unit = {"w_um": fingers(lf["w_um"])[0], "l_um": lf["l_um"], "ng": fingers(lf["w_um"])[1]}
     sink = dict(diode)
     ratio = lf["ratio"]
@@ -626,7 +623,7 @@ def _cmfb(ctx):
     leg = Leg("cmfb", "CMREF", "voltage")
     lf, look = ctx.legs_file["cmfb"], ctx.look
     vdd = ctx.spec["supply.vdd_v"]
-    diode, feed, _ = ctx.fed_diode("MPC", "NC")
+    diode, feed = ctx.fed_diode("MPC", "NC")
     gate_tt = look.vgs(NMOS, ctx.tt, feed[ctx.tt], diode)
     i_tt = look.current(NMOS, ctx.tt, gate_tt, vdd - lf["load_drop_v"], diode)
     drop_size = rppd_size(lf["load_drop_v"] / i_tt, ctx.spec["core.rl_w_um"])
@@ -668,9 +665,9 @@ def _follower(name, pin, tag):
                     "ng": fingers(lf["w_um"])[1]}
         set_size = rppd_size(lf["v"] / i_ref, g["resistor_w_um"])
         ratio_f = i_f / i_ref
-        feed_x, feed_size = ctx.copy("MP%sX" % tag, x, 1.0 + ratio_f, lambda c: lf["v"])
-        diode, feed_n, _ = ctx.fed_diode("MP%sN" % tag, "N" + tag)
-        feed_s, source_size = ctx.copy("MP%sS" % tag, pin, ratio_f, lambda c: lf["v"], "PGF")
+        feed_x, _ = ctx.copy("MP%sX" % tag, x, 1.0 + ratio_f, lambda c: lf["v"])
+        diode, feed_n = ctx.fed_diode("MP%sN" % tag, "N" + tag)
+        feed_s, _ = ctx.copy("MP%sS" % tag, pin, ratio_f, lambda c: lf["v"], "PGF")
         sink = dict(diode)
         sink["w_um"], sink["ng"] = fingers(diode["w_um"] * ratio_f)
         def level(c, r_set):
@@ -765,9 +762,9 @@ def reference_at(devices, look, corner, typical, ratio, r1, r2, unit_p, unit_n, 
         vsg = look.vgs(PMOS, corner, i_b, unit_p, vds=vsd)
         vgs2 = look.vgs(NMOS, corner, i_b, unit_n, vds=vdd - vsg - v_b)
         vgs1 = look.vgs(NMOS, corner, i_b, unit_n)
+        i_a = look.current(PMOS, corner, vsg, vsd, unit_p)
         v_a = v_b
         for _ in range(3):
-            i_a = look.current(PMOS, corner, vsg, vsd, unit_p)
             vgs1 = look.vgs(NMOS, corner, i_a, unit_n, vds=vgs1)
             v_a = v_b - (vgs1 - vgs2)
         i_q1 = (i_q2 / ratio) * math.exp((v_a - vbe(devices, corner, i_q2 / ratio)) / vt)

@@ -7,20 +7,17 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, ROOT)
 from lean_bias.checks.balance import FEMTO, BalanceError, net_of, parse_netlist  # noqa: E402
+from lean_bias.layout.rails import referenced_to_vdd  # noqa: E402
 
 CELL = "bias_gen"
 EXTRACTED = "build/signoff/rx_mixer/netlists/bias_gen.spice"
 ROWS = ("PG", "PGF", "PC", "DACG", "DP", "CR", "CMREF", "NG", "NT", "NTF", "ND", "NC", "GL",
         "GLF", "GR", "GRF", "VBLO", "VBRF", "TAIL")
-VDD_REFERENCED = {"PG", "PGF", "PC", "DACG", "DP", "CR", "CMREF"}
 CLASSES = ("VDD", "VSS", "VDD-referenced", "VSS-referenced", "unclassified")
 HEADINGS = ("to VDD", "to VSS", "to VDD-ref", "to VSS-ref", "unclassified", "total")
 RAIL_SIDE = {"VDD": "VDD-referenced", "VSS": "VSS-referenced"}
 UNNAMED = re.compile(r"NET(_N?\d+)+")
 TOP = 5
-
-def read(path):
-    return parse_netlist(path, CELL)
 
 
 def net(node):
@@ -31,7 +28,7 @@ def net(node):
 def named_class(name):
     if name in ("VDD", "VSS"):
         return name
-    if name in VDD_REFERENCED or name.endswith("K"):
+    if referenced_to_vdd(name):
         return "VDD-referenced"
     return "VSS-referenced"
 
@@ -168,7 +165,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        netlist = read(args.netlist)
+        netlist = parse_netlist(args.netlist, CELL)
     except BalanceError as exc:
         print("bias_rails: error: %s" % exc, file=sys.stderr)
         return 1

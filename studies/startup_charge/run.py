@@ -11,40 +11,31 @@ import sys
 import tempfile
 from pathlib import Path
 
-import yaml
-
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from lean_bias import kit, spec  # noqa: E402
 from lean_bias.analysis import stack  # noqa: E402
-from lean_bias.explain import cap_line  # noqa: E402
+from lean_bias.explain import bias_deck  # noqa: E402
 from lean_bias.ngspice import Job, run  # noqa: E402
 from lean_bias.size import bias  # noqa: E402
 
 WINDOW_S = 0.45e-6
 PORTS = ("dacg", "cmref")
 NETLIST = ROOT / "build" / "netlist" / "bias_gen.spice"
+BENCH = ROOT / "benches" / "bias_gen.sp"
 LINES = {"tail": "ntf", "dac": "dacg", "cmfb": "cmref", "vb_lo": "glf", "vb_rf": "grf",
          "pg": "pgf"}
 
 
-def deck(corner, record, legs):
-    unit = record["devices"]["mpdd"]
-    models = "\n".join([kit.library_line("sg13_hv_nmos", corner),
-                        kit.library_line("npn13G2", corner), kit.library_line("rppd", corner),
-                        cap_line(corner)])
+def deck(corner):
+    """The bias bench on the schematic, as `make explain` runs it, with the lines printed at
+    its first .op."""
+    text = bias_deck(corner, BENCH, NETLIST)
     probes = " ".join("v(%s)" % (net if net in PORTS else "xdut." + net)
                       for net in LINES.values())
-    return "\n".join([
-        "* bias_gen schematic: the filtered lines at the op",
-        models, ".temp %g" % corner.temp_c, ".include %s" % NETLIST,
-        "VDD vdd 0 dc 3.3", "VTAIL tail 0 dc %r" % legs["tail"]["node_v"], "VCMI cmi 0 dc 1.0",
-        "XREP drep dacg vdd vdd sg13_hv_pmos w=%gu l=%gu ng=%d m=15"
-        % (unit["w_um"], unit["l_um"], unit["ng"]),
-        "VREP vdd drep dc 0.9",
-        "Xdut vdd 0 tail dacg cmref cmi vblo vbrf bias_gen",
-        ".option itl1=500", ".control", "op", "print %s" % probes, ".endc", ".end", ""])
+    head, tail = text.split("\nop\n", 1)
+    return "%s\nop\nprint %s\n%s" % (head, probes, tail)
 
 
 def main():
@@ -54,10 +45,8 @@ def main():
     devices = stack.TableDevices(the_spec.corners, ROOT / "build" / "tables",
                                  the_spec.crossings)
     sized = bias.size(the_spec, bias.read_legs(ROOT / "sizing" / "legs.yaml"), devices)
-    record = yaml.safe_load((ROOT / "sizing" / "bias_gen.yaml").read_text())
-    legs = yaml.safe_load((ROOT / "sizing" / "legs.yaml").read_text())["legs"]
     with tempfile.TemporaryDirectory() as work:
-        log = run(Job("tt", deck(the_spec.corners["tt"], record, legs), work))
+        log = run(Job("tt", deck(the_spec.corners["tt"]), work))
     volts = {name.lower(): float(value) for name, value in
              re.findall(r"^v\((?:xdut\.)?(\w+)\)\s*=\s*(\S+)", log, re.M | re.I)}
     missing = [net for net in LINES.values() if net not in volts]

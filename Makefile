@@ -10,7 +10,8 @@
 #   make predict   the hand analysis of gilbert_core against signoff's core_gain: the schematic
 #                  prediction within 1 dB, the one with the extracted wiring within 0.2 dB
 #   make explain   each prediction of gilbert_core beside signoff's gain and a schematic .op,
-#                  and bias_gen's legs beside its bias bench on the schematic
+#                  bias_gen's legs beside its bias bench on the schematic, and the start-up
+#                  predictions beside signoff's startup bench
 #   make balance   P/N wiring balance and cap return of every cell on signoff's rc extraction
 #   make budget    ms a time point of a 10 k-point transient of the extracted gilbert_core at tt
 #   make check     build, lvs-kit, test, signoff, balance, predict, explain and budget; fails

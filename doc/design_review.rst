@@ -86,9 +86,13 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - all three legs behind 2 us filters in a 1 us ramp to 3.6 V: quad V_CE 2.86 V (the
        review estimated 1.83 V)
      - high
-     - the stress bench adds the supply ramp at every corner and code
-     - ``studies/review4`` (``r8_all_filtered.sp``), pinned by ``tests/test_review4.py``
-     - waits: stress bench (order of work 7)
+     - the stress bench adds the supply ramp at every corner and code; bias_gen bypasses its
+       filters until EN falls
+     - ``studies/review4`` (``r8_all_filtered.sp``), pinned by ``tests/test_review4.py``; the
+       startup bench (signoff row startup_vce) on the extracted bias_gen and gilbert_core:
+       quad 1.443, 1.418, 1.530 V (tt, ss_hot, ff_cold; signoff run, 2026-12-22)
+     - partly: bias_gen with the core in the startup bench; the stress bench on rx_mixer waits
+       (order of work 7)
    * - R9 filter-cap fault
      - at code 0 without mismatch the tail, cmfb, vb_lo and vb_rf ripple is common mode: an
        open tail filter cap leaves spec:psrr unchanged
@@ -108,10 +112,14 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
    * - R11 start-up order
      - VB_LO first behind a 2 us filter, tail off: quad V_CE 3.14 V at 1 us
      - high
-     - VB_LO, VB_RF and the tail rise together
+     - VB_LO, VB_RF and the tail rise together: a switch across each filter resistor while EN
+       is high, the reference kicked by QS and MS1 and PG boosted by MSB
      - ``studies/review4`` case 1: 1.12 V (quad) and 0.70 V (input pair) on one unfiltered
-       ramp
-     - waits: bias_gen ramp at three corners (order of work 4)
+       ramp; the startup bench, extracted, 1 us ramp: largest quad V_CE 1.443 V at 6.84 us
+       (tt), 1.418 V at 0.45 us (ss_hot), 1.530 V at 5.90 us (ff_cold, where the end state
+       is 1.516 V without the CMFB's tail share); signoff run, 2026-12-22
+     - partly: tt and ss_hot hold 1.5 V; ff_cold open as rx_mixer:spec:startup_vce until the
+       cmfb cell joins the bench
    * - R12 PSRR at two LO phases
      - 3 mV quad offsets and 2.2 mA/V tail ripple: 92.5 dB at the two LO peaks, 37.9 dB at
        32 phases, 38.5 dB in a running-LO transient (limit 40 dB)
@@ -125,8 +133,11 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - medium
      - ramp runs go on until every leg is within 1 % and five time constants after the ramp,
        1 ns step with the LO off
-     - ``studies/review4`` case 3
-     - waits: stress and startup benches (order of work 7, 10)
+     - ``studies/review4`` case 3; the startup bench runs 15 us at 1 ns (the ramp and five
+       time constants at the slowest corner) and prints each leg's time to 1 %: the slowest,
+       VB_LO, at 3.94, 4.98, 3.12 us (tt, ss_hot, ff_cold, extracted; signoff run,
+       2026-12-22)
+     - partly: the startup bench; the stress bench waits (order of work 7)
    * - R14 filter in the base line
      - 50 kohm carrying base current holds VB_LO at 2.275 V and VB_RF at 1.570 V
      - medium
@@ -182,9 +193,13 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
    * - R21 bypassed filter too slow
      - 40 pF from 20 uA needs 1.5 us to reach one VBE: quad V_CE peaks at 1.83 to 1.97 V
      - high
-     - each filtered node charges within 0.45 us, or VB_LO tracks VDD minus the load drop
-     - none yet
-     - waits: bias_gen ramp (order of work 4)
+     - each filtered node charges within 0.45 us, or VB_LO tracks VDD minus the load drop;
+       built as switches across the filter resistors until EN falls (5.7 to 7.2 us)
+     - the startup bench, extracted (signoff run, 2026-12-22): the tail at 3.72, 3.52,
+       3.52 mA as VDD passes 3.2 V (tt, ss_hot, ff_cold); 10 to 90 % charge of NTF 0.11,
+       GLF 0.33, GRF 0.19, CMREF 0.16, PGF 0.06 us at tt, DACG 0.89 us
+     - partly: every line but DACG within 0.45 us; DACG takes 0.51 to 1.28 us, which holds the
+       DAC's current back and no V_CE
    * - R22 base driver
      - an npn13G2 emitter follower leaves 0.08 to 0.21 V at 3.3 V; an sg13_hv_nmos follower
        can't reach 2.4 V
@@ -260,8 +275,10 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - high
      - the pole is kept; about 75 uA of start-up current into each filtered node, or a switch
        across the filter resistor until the leg settles
-     - the start-up ramp of bias_gen with gilbert_core at three corners
-     - waits: start-up bench (its own issue, not built)
+     - the startup bench of bias_gen with gilbert_core at three corners (row startup_vce):
+       quad 1.443, 1.418, 1.530 V; ``size bias`` predicts each line's charge at 75 uA, and 14
+       of 18 charge times and the three tail figures miss their 20 % (sizer:startup_* rows)
+     - partly: the switches keep the pole; ff_cold and the predictions stay open
    * - R30 fault reruns
      - the reruns of open_tail_filter_cap, open_filter_cap and open_dac_msb add 3 261 operating
        points to about 4 200 (+78 %): 49 to 71 of the 80 core-minutes at bare-core costs
@@ -293,7 +310,9 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - covered: PG 28.8 fF to VSS and 2.3 fF to VSS-referenced nets; tail 4.44 / 3.70 / 5.42,
        dac 1.97 / 1.49 / 2.69 uA/V, cmfb 4.40 / 3.73 / 5.35, VB_LO 6.84 / 6.24 / 7.60, VB_RF
        5.67 / 5.20 / 6.28 mV/V (tt / ss_hot / ff_cold, signoff sim, 2026-12-22); the hand
-       transfer against the extracted cell waits for the issue after this one
+       transfer against the extracted cell waits for the issue after this one. With the
+       start-up: PG 37.9 fF to VSS, tail 5.17 / 4.37 / 6.22, dac 2.17 / 1.65 / 2.94 uA/V,
+       VB_LO 8.80 / 8.09 / 9.66 mV/V (signoff run, 2026-12-22), every row still met
    * - R33 PG's coupling to the copies' drains
      - 92.6 fF of PG's coupling goes to the drains of the ten copies it gates; left in place it
        puts cmfb at 10.59 mV/V against 9.133

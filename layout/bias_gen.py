@@ -27,7 +27,7 @@ PCELL = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "npn13G2": "npn13G2
 
 # Interleaved pairs (fingers or units alternate) and the common-centroid reference.
 PAIRS = [("MP1", "MP2"), ("MN1", "MN2")]
-CENTRE, AROUND = "Q1", "Q2"
+CENTRE, AROUND, SENSE = "Q1", "Q2", "QS"
 
 WIDE = 60.0         # a MOS with a wider Activ is drawn as several rows of fingers
 BAND_GAP = 2.5      # between the wells and implants of neighbouring bands
@@ -255,9 +255,9 @@ class Column:
 
     # NPN
     def reference(self, rows):
-        """Rows of diode-connected npn13G2, abutted, with channels between them. Each C pin
-        climbs on Metal3 to its net's Metal2 line in the channel above and each B pin drops to
-        the channel below; the emitters join along each row on Metal2. A dummy has C, B and E
+        """Rows of npn13G2 with their emitters on VSS, abutted, with channels between them. Each
+        C pin climbs on Metal3 to its net's Metal2 line in the channel above and each B pin drops
+        to the channel below; the emitters join along each row on Metal2. A dummy has C, B and E
         joined on Metal1."""
         d = self.d
         names = [n for row in rows for n in row if n]
@@ -279,27 +279,30 @@ class Column:
             for k, name in enumerate(row):
                 ox = k * bb.width() - bb.left
                 d.place(cell, ox, oy)
-                net = self.nets[name][0]
-                if self.nets[name] != [net, net, "VSS", "VSS"]:
-                    raise ValueError("%s: the reference holds diodes on VSS only" % name)
-                if net == "VSS":
+                c_net, b_net, e_net, s_net = self.nets[name]
+                if (e_net, s_net) != ("VSS", "VSS"):
+                    raise ValueError("%s: the reference holds npn13G2 with E on VSS only" % name)
+                if c_net == b_net == "VSS":
                     d.rect("Metal1", ox + b_pin.left, oy + b_pin.bottom, ox + c_pin.right,
                            oy + c_pin.top)
                     continue
                 # up on the left half, down on the right, so no two jogs share a track
-                jogs.append((net, r + 1, ox - 0.5, oy + c_pin.center().y + 0.02))
-                jogs.append((net, r, ox + 0.5, oy + b_pin.center().y - 0.02))
+                jogs.append((c_net, r + 1, ox - 0.5, oy + c_pin.center().y + 0.02))
+                jogs.append((b_net, r, ox + 0.5, oy + b_pin.center().y - 0.02))
             d.rect("Metal2", e_m2.left - bb.left, oy + e_m2.bottom, width - bb.right + e_m2.right,
                    oy + e_m2.top)
             d.rect("Metal2", x_l - 0.36, oy + e_m2.bottom, e_m2.left - bb.left + 0.5,
                    oy + e_m2.top)
             self.stub("VSS", oy + e_m2.center().y, x_l, "Metal2")
 
-        # channel lines; channel c lies under row c
-        order = sorted({net for net, _, _, _ in jogs})
-        for net, channel, _, _ in jogs:
+        # channel lines; channel c lies under row c, two lines at most
+        for channel in sorted({c for _, c, _, _ in jogs}):
+            order = sorted({net for net, c, _, _ in jogs if c == channel})
+            if len(order) > 2:
+                raise ValueError("channel %d of the reference holds %s" % (channel, order))
             bottom = y_base + (channel - 1) * pitch + bb.top
-            lines[(channel, net)] = snap(bottom + 0.9 + 1.2 * order.index(net))
+            for index, net in enumerate(order):
+                lines[(channel, net)] = snap(bottom + 0.9 + 1.2 * index)
         for (channel, net), y in lines.items():
             xs = [x for n, c, x, _ in jogs if n == net and c == channel]
             d.rect("Metal2", x_l - 0.36, y - 0.25, max(xs) + 0.4, y + 0.25)
@@ -432,15 +435,19 @@ def groups(order, devices, nets):
 
 
 def reference_rows(block, nets):
-    """The 8 around the 1 in a 3 x 3 square, a dummy at each row end."""
+    """The 8 around the 1 in a 3 x 3 square, a dummy at each row end but the last, where the
+    start-up's sense device stands."""
     centre = [n for n in block if n == CENTRE]
     around = sorted(n for n in block if n.startswith(AROUND))
     dummies = sorted(n for n in block if nets[n][0] == "VSS")
-    if len(centre) != 1 or len(around) != 8 or len(dummies) != 6 \
+    sense = [n for n in block if n == SENSE]
+    if len(centre) != 1 or len(around) != 8 or len(dummies) != 5 or len(sense) != 1 \
             or len(block) != 15:
-        raise ValueError("reference block %s is not one, eight and six dummies" % block)
+        raise ValueError("reference block %s is not one, eight, five dummies and %s"
+                         % (block, SENSE))
+    ends = dummies + sense
     grid = [around[0:3], [around[3], centre[0], around[4]], around[5:8]]
-    return [[dummies[2 * r]] + grid[r] + [dummies[2 * r + 1]] for r in range(3)]
+    return [[ends[2 * r]] + grid[r] + [ends[2 * r + 1]] for r in range(3)]
 
 
 def lanes_of(spans, first_x, step):

@@ -186,12 +186,12 @@ def _size_bias(args: argparse.Namespace) -> int:
              % (command, record),
              "xschem/bias_gen.sch": schematic.text(sized.devices, bias.PINS, bias.notes(command)),
              "xschem/bias_gen.sym": schematic.symbol(bias.PINS)}
-    deck_rel = "benches/bias_gen.sp"
-    block = benches.bias_block(bias.bench_params(sized, legs), args.spec,
-                               benches.BIAS_BEGIN_BIAS_GEN,
-                               " --legs %s --ripple %s" % (args.legs, args.ripple))
-    texts[deck_rel] = benches.set_bias(_read_kept(root / deck_rel), block, deck_rel,
-                                       benches.BIAS_BEGIN_BIAS_GEN)
+    for deck_rel, params in (("benches/bias_gen.sp", bias.bench_params(sized, legs)),
+                             ("benches/startup.sp", bias.startup_params(sized, legs))):
+        block = benches.bias_block(params, args.spec, benches.BIAS_BEGIN_BIAS_GEN,
+                                   " --legs %s --ripple %s" % (args.legs, args.ripple))
+        texts[deck_rel] = benches.set_bias(_read_kept(root / deck_rel), block, deck_rel,
+                                           benches.BIAS_BEGIN_BIAS_GEN)
     sizing.from_data(yaml.safe_load(record), "sizing/bias_gen.yaml")
     if args.check:
         diffs = [d for d in _diffs(root, texts) if d]
@@ -228,13 +228,14 @@ def _read_kept(path) -> str:
 
 
 def _bench_decks(root: Path) -> dict:
-    """rel -> text of every deck in benches/ that instantiates gilbert_core; each must hold
-    one written bias block."""
+    """rel -> text of every deck in benches/ that instantiates gilbert_core on bench-side bias
+    (not on bias_gen); each must hold one written bias block."""
     out = {}
     for path in sorted((root / "benches").glob("*.sp")):
         rel = path.relative_to(root).as_posix()
         text = _read_kept(path)
-        if benches.instantiates(text, "gilbert_core"):
+        if benches.instantiates(text, "gilbert_core") and not benches.instantiates(text,
+                                                                                    "bias_gen"):
             benches.bias_span(text, rel)
             out[rel] = text
     if not out:
@@ -334,6 +335,12 @@ def _parser() -> argparse.ArgumentParser:
                    help="the bias bench, run on bias_gen's schematic at each corner")
     p.add_argument("--bias-netlist", default="build/netlist/bias_gen.spice",
                    help="bias_gen's schematic netlist")
+    p.add_argument("--startup", default="build/signoff/rx_mixer/spec/startup",
+                   help="signoff's run folders of the startup bench, one a corner")
+    p.add_argument("--startup-bench", default="benches/startup.sp",
+                   help="the startup bench that signoff ran")
+    p.add_argument("--pending", default="signoff/pending",
+                   help="the list of what is unmet, for the listed start-up misses")
     p.add_argument("--work", default="build/explain", help="folder of the .op runs")
     p.add_argument("--png", default="build/explain/gain.png", help="chart of the gains")
     p.add_argument("--root", default=".", metavar="DIR", help="project root (default: .)")

@@ -319,6 +319,85 @@ def bias_figures(logs, legs):
     return figures
 
 
+# START-UP
+
+STARTUP_TOLERANCE = 0.20
+STARTUP_LISTED = "sizer:startup_"
+
+
+def startup_log(run_dir, corner):
+    """The figures that lean_bias.startup printed in signoff's run of the startup bench."""
+    path = Path(run_dir, corner, "post.log")
+    try:
+        return path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise ExplainError("%s: no such file; run `make signoff`" % path) from None
+
+
+def startup_figures(logs, record):
+    """Figures of the start-up: corner -> the bench's printed figures; record: sizing/
+    bias_gen.yaml's startup section."""
+    lines = record.get("lines") if isinstance(record, dict) else None
+    if not lines or not isinstance(record.get("tail_ma"), dict):
+        raise ExplainError("sizing/bias_gen.yaml: no startup lines or tail_ma")
+    names = ["charge_%s_us" % line.lower() for line in lines] + ["tail_at_3v2_ma"]
+    figures = []
+    for corner, log in logs.items():
+        printed = parse_op(log, names, corner)
+        for line, entry in lines.items():
+            if corner not in entry.get("charge_us", {}):
+                raise ExplainError("sizing/bias_gen.yaml: no %s charge time at %s"
+                                   % (line, corner))
+            figures.append(Figure(corner, "start-up %s charge" % line, "us",
+                                  entry["charge_us"][corner],
+                                  printed["charge_%s_us" % line.lower()], STARTUP_TOLERANCE,
+                                  relative=True))
+        if corner not in record["tail_ma"]:
+            raise ExplainError("sizing/bias_gen.yaml: no start-up tail at %s" % corner)
+        figures.append(Figure(corner, "start-up tail at 3.2 V", "mA", record["tail_ma"][corner],
+                              printed["tail_at_3v2_ma"], STARTUP_TOLERANCE, relative=True))
+    return figures
+
+
+def startup_key(figure):
+    """The pending row that lists a start-up figure's miss."""
+    words = figure.name.split()
+    what = "tail_at_3v2" if words[1] == "tail" else "charge_%s" % words[1].lower()
+    return "%s%s:%s" % (STARTUP_LISTED, what, figure.corner)
+
+
+def listed_rows(pending):
+    """Keys of signoff/pending's start-up rows."""
+    try:
+        with open(pending, encoding="utf-8") as fh:
+            text = fh.read()
+    except FileNotFoundError:
+        raise ExplainError("%s: no such file" % pending) from None
+    return {line.split()[0] for line in text.splitlines()
+            if line.startswith(STARTUP_LISTED) and not line.startswith("sizer:*")}
+
+
+def split_listed(figures, listed):
+    """(figures that gate, lines for the listed ones); a listed row of a compared corner whose
+    figure is within, or that names no figure, is an error: the row must go."""
+    keys = {startup_key(figure): figure for figure in figures
+            if figure.name.startswith("start-up")}
+    corners = {figure.corner for figure in figures}
+    stale = sorted(key for key in listed if key.rsplit(":", 1)[-1] in corners
+                   and (key not in keys or keys[key].within))
+    if stale:
+        raise ExplainError("signoff/pending lists %s, but %s within or not compared; remove "
+                           "the row" % (", ".join(stale),
+                                        "it is" if len(stale) == 1 else "they are"))
+    gating, notes = [], []
+    for figure in figures:
+        if figure.name.startswith("start-up") and startup_key(figure) in listed:
+            notes.append("%s (listed: %s)" % (figure.line(), startup_key(figure)))
+        else:
+            gating.append(figure)
+    return gating, notes
+
+
 # PREDICTION BESIDE SIMULATION
 
 def corner_figures(corner, point, gain_db, op, units, extracted=None):
@@ -413,8 +492,16 @@ def command(args):
                 os.path.join(root / args.work, "bias_" + name)) for name in names]
     logs = run_all(jobs)
     figures += bias_figures({name: logs["bias_" + name] for name in names}, legs)
+    check_inputs(root / args.report, root, (args.startup_bench,))
+    with open(root / "sizing" / "bias_gen.yaml") as fh:
+        startup = yaml.safe_load(fh).get("startup")
+    figures += startup_figures({name: startup_log(root / args.startup, name) for name in names},
+                               startup)
+    figures, listed = split_listed(figures, listed_rows(root / args.pending))
     for figure in figures:
         print(figure.line())
+    for line in listed:
+        print(line)
     png = plot_gains({name: (points[name].gain_db, wired[name].gain_db, gains[name])
                       for name in names}, root / args.png)
     print("explain mixer: drew %s" % png)
@@ -427,5 +514,7 @@ def command(args):
               % (len(outside), len(figures),
                  ", ".join("%s %s" % (figure.corner, figure.name) for figure in outside)))
         return 1
-    print("explain mixer: all %d figures within" % len(figures))
+    print("explain mixer: all %d figures within%s"
+          % (len(figures), "; %d outside and listed in %s" % (len(listed), args.pending)
+             if listed else ""))
     return 0

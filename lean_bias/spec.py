@@ -10,7 +10,7 @@ from . import kit
 SCHEMA = {
     "gain": ("target_tt_db", "over_limit_db"),
     "signals": ("lo_peak_v", "lo_ghz", "rf_source_ohm", "if_mhz", "coupled_lo_dbc"),
-    "supply": ("vdd_v", "stress_vdd_v", "design_ma"),
+    "supply": ("vdd_v", "stress_vdd_v", "design_ma", "ramp_us"),
     "core": ("tail_ma", "load_drop_v", "c_load_pf", "quad_ma_per_nx", "input_ma_per_nx",
              "units_per_device", "rl_w_um", "re_w_um"),
     "dac": ("range_pct", "codes", "unit_l_um", "unit_gm_id"),
@@ -21,7 +21,7 @@ SCHEMA = {
     "bias_gen": ("reference_ratio", "resistor_w_um", "mirror_l_um", "mirror_gm_id", "tail_gm_id",
                  "startup_w_um", "startup_l_um", "pole_tt_khz", "gate_line_ff",
                  "dac_ripple_ua_per_v", "cascode_l_um", "cascode_gm_id", "copy_vsd_v",
-                 "cascode_bias_ua"),
+                 "cascode_bias_ua", "startup_timer_pf", "startup_ua", "boost_w_um"),
 }
 WHOLE = {("core", "units_per_device"), ("dac", "codes"), ("bias", "stack_sigmas"),
          ("bias_gen", "reference_ratio")}

@@ -70,6 +70,12 @@ def test_wiring_capacitance_against_hand_sum():
         == pytest.approx(0.35 - 0.6)
 
 
+def test_a_device_named_after_its_label_parses():
+    netlist = parse("named_device")
+    assert len(netlist.devices) == 2
+    assert balance.wiring_capacitance(netlist, "A") == pytest.approx(1.5)
+
+
 def test_return_resistance_against_hand_value():
     netlist = parse("network")
     assert balance.return_resistance(netlist, "VSS__label1xt0", "VSS") \

@@ -63,10 +63,10 @@ def test_a_net_missing_from_the_record_stops_the_generator(tmp_path):
     assert res.returncode != 0 or not out.exists()
 
 
-@pytest.mark.parametrize("fault", ["open_filter_cap", "open_tail_filter_cap"])
-def test_filter_cap_faults_apply(tmp_path, fault):
-    """Each patch still applies to the layout generator and the schematic it cuts."""
-    for rel in ("layout/bias_gen.py", "xschem/bias_gen.sch"):
+@pytest.mark.parametrize("fault", ["open_filter_cap", "open_tail_filter_cap", "no_startup"])
+def test_bias_gen_faults_apply(tmp_path, fault):
+    """Each patch still applies to the files it cuts."""
+    for rel in ("layout/bias_gen.py", "xschem/bias_gen.sch", "sizing/bias_gen.yaml"):
         (tmp_path / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / rel, tmp_path / rel)
     patch = FAULTS / (fault + ".patch")

@@ -5,6 +5,7 @@ import subprocess
 import sys
 
 import pytest
+import yaml
 
 from conftest import CASES, ROOT
 from lean_bias import explain, kit, sizing
@@ -146,7 +147,8 @@ def signoff_files(tmp_path, gain_db):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\ncore_gain,tt,%.5f,dB,layout\n" % gain_db)
     inputs = {rel: hashlib.sha256((ROOT / rel).read_bytes()).hexdigest()
-              for rel in ("benches/core_gain.sp", "build/netlist/gilbert_core.spice")}
+              for rel in ("benches/core_gain.sp", "build/netlist/gilbert_core.spice",
+                          "benches/startup.sp")}
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"figures": {"spec.core_gain": gain_db}, "checks": {"spec": {}},
                                   "inputs": inputs}))
@@ -160,10 +162,17 @@ def test_command_at_tt(table_dir, tmp_path):
     predicted = core.operating_point(RECORD, "tt", 0.316, table_dir, LIMITS).gain_db
     extracted = sized_case(tmp_path)
 
+    record = yaml.safe_load((ROOT / "sizing" / "bias_gen.yaml").read_text())["startup"]
+    (tmp_path / "startup" / "tt").mkdir(parents=True)
+    (tmp_path / "startup" / "tt" / "post.log").write_text(startup_log(record, "tt"))
+    pending = tmp_path / "pending"
+    pending.write_text("sizer:*  a prediction outside its tolerance\n")
+
     def run(gain_db, tag):
         values, report = signoff_files(tmp_path, gain_db)
         return lean_bias("explain", "mixer", "--corners", "tt", "--tables", str(table_dir),
                          "--values", str(values), "--report", str(report),
+                         "--startup", str(tmp_path / "startup"), "--pending", str(pending),
                          "--extracted", str(extracted), "--work", str(tmp_path / tag),
                          "--png", str(tmp_path / tag / "gain.png"))
 
@@ -175,6 +184,7 @@ def test_command_at_tt(table_dir, tmp_path):
                      re.M)
     assert len(re.findall(r"^tt Q\d Ic: ", res.stdout, re.M)) == 6
     assert len(re.findall(r"^tt Q\d[AB] V_CE: ", res.stdout, re.M)) == 12
+    assert len(re.findall(r"^tt start-up .* within$", res.stdout, re.M)) == 7
     assert (tmp_path / "near" / "gain.png").is_file()
 
     res = run(predicted - 0.4, "far")
@@ -237,3 +247,63 @@ def test_leg_figures_missing_fail():
     legs = {leg: entry for leg, entry in LEG_VALUES.items() if leg != "dac"}
     with pytest.raises(ExplainError, match="no dac value at tt"):
         explain.bias_figures({"tt": LEG_LOG}, legs)
+
+
+# START-UP
+
+STARTUP = {"lines": {"NTF": {"charge_us": {"tt": 0.10}}, "DACG": {"charge_us": {"tt": 0.50}}},
+           "tail_ma": {"tt": 1.4}}
+
+
+def startup_log(record, corner, scale=1.0):
+    """A post.log of the startup bench whose figures sit at `scale` times the record's."""
+    lines = ["charge_%s_us = %.6g" % (line.lower(), entry["charge_us"][corner] * scale)
+             for line, entry in record["lines"].items()]
+    lines.append("tail_at_3v2_ma = %.6g" % (record["tail_ma"][corner] * scale))
+    return "vce_max_v = 1.2\n" + "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("scale, within", [(1 / 1.199, True), (1 / 1.201, False),
+                                           (1 / 0.801, True), (1 / 0.799, False)])
+def test_startup_figures_just_past_20_pct(scale, within):
+    figures = explain.startup_figures({"tt": startup_log(STARTUP, "tt", scale)}, STARTUP)
+    assert [f.name for f in figures] == ["start-up NTF charge", "start-up DACG charge",
+                                         "start-up tail at 3.2 V"]
+    assert all(f.within == within for f in figures)
+
+
+def test_startup_figures_missing_fail():
+    log = startup_log(STARTUP, "tt")
+    with pytest.raises(ExplainError, match="charge_dacg_us"):
+        explain.startup_figures({"tt": log.replace("charge_dacg_us", "charge_x_us")}, STARTUP)
+    with pytest.raises(ExplainError, match="not a number"):
+        explain.startup_figures({"tt": log.replace("= 1.4", "= 1.4.0")}, STARTUP)
+    with pytest.raises(ExplainError, match="no NTF charge time at ss_hot"):
+        explain.startup_figures({"ss_hot": log}, STARTUP)
+    with pytest.raises(ExplainError, match="no startup lines"):
+        explain.startup_figures({"tt": log}, {"tail_ma": {"tt": 1.4}})
+    with pytest.raises(ExplainError, match="no such file"):
+        explain.startup_log(ROOT / "tests" / "cases" / "nokit", "tt")
+
+
+def test_listed_startup_misses_print_and_stale_rows_fail(tmp_path):
+    log = startup_log(STARTUP, "tt").replace("tail_at_3v2_ma = 1.4", "tail_at_3v2_ma = 3.5")
+    figures = explain.startup_figures({"tt": log}, STARTUP)
+    gating, notes = explain.split_listed(figures, set())
+    assert len(gating) == 3 and not notes
+    gating, notes = explain.split_listed(figures, {"sizer:startup_tail_at_3v2:tt"})
+    assert len(gating) == 2 and all(f.within for f in gating)
+    assert len(notes) == 1 and notes[0].endswith("(listed: sizer:startup_tail_at_3v2:tt)")
+    with pytest.raises(ExplainError, match="sizer:startup_charge_ntf:tt.*remove"):
+        explain.split_listed(figures, {"sizer:startup_charge_ntf:tt"})
+    with pytest.raises(ExplainError, match="sizer:startup_charge_x:tt"):
+        explain.split_listed(figures, {"sizer:startup_charge_x:tt"})
+    # a row of a corner not compared here stands
+    gating, notes = explain.split_listed(figures, {"sizer:startup_tail_at_3v2:ss_hot"})
+    assert len(gating) == 3 and not notes
+    pending = tmp_path / "pending"
+    pending.write_text("sizer:*   rows\nsizer:startup_charge_ntf:tt  predicted 0.1 us\n"
+                       "miss:startup:x  a case\n")
+    assert explain.listed_rows(pending) == {"sizer:startup_charge_ntf:tt"}
+    with pytest.raises(ExplainError, match="no such file"):
+        explain.listed_rows(tmp_path / "none")

@@ -12,7 +12,7 @@ FEMTO = 1e-15
 SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([fpnum]?)", re.IGNORECASE)
 # Magic numbers its devices X0.. and keeps a schematic name where it has one (XQ1)
-LINE_KIND = re.compile(r"(X|Rw|Cw|Rfloat)\d+|(X)[A-Za-z]+\d+")
+LINE_KIND = re.compile(r"(X|Rw|Cw|Rfloat)\d+|(X)[A-Za-z]\w*")
 DEVICE_NODES = {"rppd": (3,), "cap_cmim": (2, 3), "npn13g2": (4,), "sg13_hv_nmos": (4,),
                 "sg13_hv_pmos": (4,)}
 LIMIT_KEYS = ("pair_limit_pct", "coupling_limit_ff", "cap_return_limit_ohm")

@@ -9,6 +9,7 @@ from scipy.optimize import brentq
 from .. import kit, sizing
 from ..analysis import stack
 from ..analysis.dac import unit_current
+from ..analysis.startup import charge_time_s, run_length_s
 from ..analysis.switching import BOLTZMANN, CHARGE, ZERO_CELSIUS
 from .mixer import stack_points
 
@@ -22,6 +23,10 @@ CAP_SIDE_UM = 70.0          # one filter cap_cmim
 POLE_LIMIT_HZ = {"tt": 80e3, "ff": 100e3}
 ITERATIONS = 30
 PMOS, NMOS = "sg13_hv_pmos", "sg13_hv_nmos"
+SWITCH_W_UM = {NMOS: 2.0, PMOS: 4.0}    # start-up switches across the filter resistors
+SWITCH_L_UM = 0.5
+TIMER_COPY = (0.5, 4.0)     # w, l of the timer's copy of PG
+TIMER_CAP_L_UM = 10.0
 
 LEG_KEYS = {
     "tail": ("fixed_ma", "ratio", "least_ma", "most_ma", "node_v"),
@@ -252,6 +257,8 @@ class Leg:
     transfer_open: float = 0.0  # the same with its filter cap cut
     source_ripple: float = 0.0  # dac: the diode's VSG ripple a volt of VDD, before the filter
     gate_pf: float = 0.0       # gate capacitance on the filtered line, counted in the pole
+    switch: str = ""           # the filtered line that the start-up switch joins to its node
+    line_v: dict = field(default_factory=dict)      # corner -> the line's distance from its rail
     filter_ohm: float = 0.0
     filter_pf: float = 0.0
     caps: int = 1
@@ -279,6 +286,7 @@ class BiasSizing:
     lines: list
     cascode: object = None
     pg_filter: object = None   # the followers' source feeds' own filter, not a leg
+    startup: dict = field(default_factory=dict)
 
 
 class Cascode:
@@ -394,12 +402,14 @@ def size(spec, legs_file, devices, asked=LEGS, ripple_hz=1e6):
              *chain("R2B", "B", "VSS", r2_size)]
     parts += [Device("Q2" + "ABCDEFGH"[k], "npn13G2", ("C", "C", "VSS", "VSS"), {"Nx": 1})
               for k in range(ratio)]
-    # the layout's 3 x 3 square of the 8 around the 1 ends each row with a dummy
+    # the layout's 3 x 3 square of the 8 around the 1 ends each row with a dummy, and the last
+    # row with QS, which copies Q1's current
     parts += [Device("QD%d" % (k + 1), "npn13G2", ("VSS", "VSS", "VSS", "VSS"), {"Nx": 1})
-              for k in range(6)]
+              for k in range(5)]
     parts += [startup_n,
               mos("MS2", PMOS, "SU", "VSS", "VDD", "VDD", g["startup_w_um"], g["startup_l_um"]),
-              mos("MS3", NMOS, "SU", "NG", "VSS", "VSS", 4.0, 1.0)]
+              mos("MS3", NMOS, "SU", "NG", "QSC", "VSS", 4.0, 1.0),
+              Device("QS", "npn13G2", ("QSC", "A", "VSS", "VSS"), {"Nx": 1})]
     parts += cascode.parts
 
     ctx = Context(spec, legs_file, devices, look, corners, tt, reference, unit_p, ripple_hz,
@@ -411,7 +421,9 @@ def size(spec, legs_file, devices, asked=LEGS, ripple_hz=1e6):
     # the followers' source feeds take PG through a filter of their own, to VDD
     feeds = [(d.size, PMOS) for d in parts if d.nodes[1] == "PGF"]
     pg_filter = Leg("pg", "PGF", "voltage")
-    ctx.filter(pg_filter, "PG", "PGF", "VDD", gates=feeds)
+    ctx.filter(pg_filter, "PG", "PGF", "VDD", gates=feeds, both=True)
+    pg_filter.line_v = {c: ctx.vsg_ref(c) for c in corners}
+    parts += startup_control(spec)
 
     supply = {}
     for c in corners:
@@ -419,6 +431,7 @@ def size(spec, legs_file, devices, asked=LEGS, ripple_hz=1e6):
     sized = BiasSizing(spec, asked, ripple_hz, tt, reference, slope, r1, r2, parts, legs,
                        supply, ctx.margins, [], cascode, pg_filter)
     reference_margins(sized, ctx, vdd)
+    sized.startup = startup_figures(sized)
     sized.lines = report(sized)
     check(sized)
     return sized
@@ -503,9 +516,11 @@ class Context:
     def floor(self, corner, what, value, limit):
         self.margins.append((corner, what, value, limit, True))
 
-    def filter(self, leg, node, line, rail, cap_pf=None, gates=()):
+    def filter(self, leg, node, line, rail, cap_pf=None, gates=(), both=False):
         """R from node to line and cap_cmim from line to rail, pole at the target at tt with
-        the gate capacitance of the (size, model) pairs in `gates` on the line counted."""
+        the gate capacitance of the (size, model) pairs in `gates` on the line counted, and the
+        start-up switch across R: an NMOS on EN for a line to VSS, a PMOS on ENB for one to VDD,
+        both for a line (PGF) that starts near VSS and ends near VDD."""
         g = self.g
         side = CAP_SIDE_UM
         unit_pf = sizing.cmim_capacitance_pf(side, side)
@@ -519,6 +534,13 @@ class Context:
         for k in range(caps):
             self.parts.append(Device("CF%s%d" % (prefix, k + 1), "cap_cmim", (line, rail),
                                      {"w_um": side, "l_um": side}))
+        if rail == "VSS" or both:
+            self.parts.append(mos("SW" + prefix + ("N" if both else ""), NMOS, node, "EN", line,
+                                  "VSS", SWITCH_W_UM[NMOS], SWITCH_L_UM))
+        if rail == "VDD":
+            self.parts.append(mos("SW" + prefix, PMOS, node, "ENB", line, "VDD",
+                                  SWITCH_W_UM[PMOS], SWITCH_L_UM))
+        leg.switch = line
         leg.filter_ohm, leg.filter_pf, leg.caps, leg.rail = rppd_ohm(r_size), c_pf, caps, rail
         leg.gate_pf = gate_pf
         for c in self.corners:
@@ -530,6 +552,52 @@ class Context:
     def attenuation(self, leg):
         ratio = self.ripple_hz / leg.pole_hz[self.tt]
         return 1.0 / math.sqrt(1.0 + ratio * ratio)
+
+
+def startup_control(spec):
+    """The start-up timer and its switches. T starts at VSS with the supply and is held there
+    while SU kicks the reference; then a small copy of PG charges the MOS cap on T. EB (an
+    inverter tripping low on T) pulls PG, PGF and PC down, so every copy, source feed and
+    cascode runs hard while the filtered lines charge; EN and ENB (an inverter tripping high)
+    keep the filter switches closed while every leg settles through its own diode."""
+    g = spec.group("bias_gen")
+    w_cap = g["startup_timer_pf"] * 1e-12 / oxide_capacitance_f_um2(NMOS) / TIMER_CAP_L_UM
+    return [mos("MSTD", PMOS, "T", "PG", "VDD", "VDD", *TIMER_COPY),
+            mos("MCT", NMOS, "VSS", "T", "VSS", "VSS", w_cap, TIMER_CAP_L_UM),
+            mos("MTR", NMOS, "T", "SU", "VSS", "VSS", 1.0, 1.0),
+            mos("MGP", PMOS, "EB", "T", "VDD", "VDD", 0.5, 4.0),
+            mos("MGN", NMOS, "EB", "T", "VSS", "VSS", 4.0, 1.0),
+            mos("MEP", PMOS, "EN", "T", "VDD", "VDD", 4.0, 1.0),
+            mos("MEN", NMOS, "EN", "T", "VSS", "VSS", 0.5, 4.0),
+            mos("MBP", PMOS, "ENB", "EN", "VDD", "VDD", 2.0, 1.0),
+            mos("MBN", NMOS, "ENB", "EN", "VSS", "VSS", 1.0, 1.0),
+            mos("MSB", NMOS, "PG", "EB", "VSS", "VSS", g["boost_w_um"], 1.0),
+            mos("MSC", NMOS, "PC", "EB", "VSS", "VSS", 1.0, 2.0),
+            mos("MSF", NMOS, "PGF", "EB", "VSS", "VSS", g["boost_w_um"], 1.0)]
+
+
+def startup_figures(sized):
+    """Each filtered line's charge time, 10 to 90 % of its level at the start-up current, at the
+    locked corners; the tail when VDD passes the check supply (its leg's operating point: the
+    cascoded copy leaves it within 1 % of its value at 3.3 V); and the start-up bench's length,
+    the ramp and five time constants of the slowest filter."""
+    spec = sized.spec
+    g = spec.group("bias_gen")
+    i_su = g["startup_ua"] * 1e-6
+    locked = list(spec.corners)
+    lines, poles = {}, []
+    for leg in list(sized.legs.values()) + [sized.pg_filter]:
+        times = {}
+        for c in locked:
+            c_f = leg.filter_pf * 1e-12 * cap_factor(spec.corners[c].cap) + leg.gate_pf * 1e-12
+            times[c] = charge_time_s(c_f, leg.line_v[c], i_su)
+            poles.append(leg.pole_hz[c])
+        lines[leg.switch] = {"pf": leg.filter_pf + leg.gate_pf,
+                             "level_v": {c: leg.line_v[c] for c in locked}, "charge_s": times}
+    stop = run_length_s(spec["supply.ramp_us"] * 1e-6, poles)
+    tail = {c: sized.legs["tail"].values[c] for c in locked} if "tail" in sized.legs else {}
+    return {"current_a": i_su, "lines": lines, "tail_a": tail,
+            "ramp_us": spec["supply.ramp_us"], "run_us": math.ceil(stop * 2e6) / 2}
 
 
 def _tail(ctx):
@@ -549,6 +617,7 @@ def _tail(ctx):
     ctx.filter(leg, "NT", "NTF", "VSS", gates=[(sink, NMOS)])
     for c in ctx.corners:
         leg.values[c] = look.current(NMOS, c, diode_in[c], lf["node_v"], sink)
+        leg.line_v[c] = diode_in[c]
         ctx.floor(c, "MNT VDS at the tail node", lf["node_v"],
                   vdsat(look.figure("gm_id", NMOS, c, diode_in[c], lf["node_v"], sink)))
 
@@ -591,6 +660,7 @@ def _dac(ctx):
         vsg = look.vgs(PMOS, c, i_unit, unit, None)
         ctx.floor(c, "MNDS VDS", vdd - vsg,
                   vdsat(look.figure("gm_id", NMOS, c, gate, vdd - vsg, sink)))
+        leg.line_v[c] = vsg
         leg.values[c] = codes * look.current(PMOS, c, vsg, ctx.legs_file["cmfb"]["load_drop_v"],
                                              unit)
 
@@ -640,6 +710,7 @@ def _cmfb(ctx):
         for _ in range(3):
             value = look.current(NMOS, c, gate, vdd - value, diode) * drop * scale
         leg.values[c] = value
+        leg.line_v[c] = value
         ctx.floor(c, "MNCS VDS", vdd - leg.values[c],
                   vdsat(look.figure("gm_id", NMOS, c, gate, vdd - leg.values[c], diode)))
 
@@ -694,6 +765,7 @@ def _follower(name, pin, tag):
         ctx.filter(leg, gate, line, "VSS", gates=[(follower, PMOS)])
         for c in ctx.corners:
             leg.values[c], gate_v, n_gate = level(c, r_set)
+            leg.line_v[c] = gate_v
             ctx.floor(c, "MN%sR VDS" % tag, gate_v,
                       vdsat(look.figure("gm_id", NMOS, c, n_gate, gate_v, sink)))
 
@@ -861,6 +933,15 @@ def report(sized):
                         leg.filter_ohm / 1e3, leg.caps, leg.filter_pf / leg.caps, leg.rail,
                         sized.ripple_hz / 1e3, leg.transfer, leg.unit, leg.transfer_open,
                         leg.unit))
+    su = sized.startup
+    lines.append("start-up at %.0f uA a line, 10 to 90 %% of its level: %s; the tail at %s; "
+                 "bench run %.1f us"
+                 % (su["current_a"] * 1e6,
+                    "; ".join("%s %s" % (line, ", ".join("%s %.3f us" % (c, t * 1e6)
+                                                        for c, t in entry["charge_s"].items()))
+                              for line, entry in su["lines"].items()),
+                    ", ".join("%s %.3f mA" % (c, i * 1e3) for c, i in su["tail_a"].items()),
+                    su["run_us"]))
     worst = least(sized.margins)
     lines.append("least headroom margin %+.3f V: %s, %s %.3f V against %.3f V"
                  % (margin_of(worst), worst[0], worst[1], worst[2], worst[3]))
@@ -876,6 +957,13 @@ def bench_params(sized, legs_file):
     unit = next(d.size for d in sized.devices if d.name == "MPDD")
     return {"tail_v": repr(legs_file["tail"]["node_v"]), "dac_w": "%gu" % unit["w_um"],
             "dac_l": "%gu" % unit["l_um"], "dac_ng": str(unit["ng"])}
+
+
+def startup_params(sized, legs_file):
+    """The .param values of the start-up bench that follow this sizing."""
+    params = {"ramp_us": repr(sized.startup["ramp_us"]), "stop_us": repr(sized.startup["run_us"])}
+    params.update({k: v for k, v in bench_params(sized, legs_file).items() if k != "tail_v"})
+    return params
 
 
 def notes(command):
@@ -898,11 +986,19 @@ def record_data(sized):
                           "pole_khz": {c: _r(hz / 1e3) for c, hz in leg.pole_hz.items()},
                           "supply_transfer": _r(leg.transfer),
                           "supply_transfer_open": _r(leg.transfer_open), "unit": leg.unit}
+    su = sized.startup
+    startup = {"current_ua": _r(su["current_a"] * 1e6), "ramp_us": su["ramp_us"],
+               "run_us": su["run_us"],
+               "lines": {line: {"pf": _r(entry["pf"]),
+                                "level_v": {c: _r(v) for c, v in entry["level_v"].items()},
+                                "charge_us": {c: _r(t * 1e6) for c, t in entry["charge_s"].items()}}
+                         for line, entry in su["lines"].items()},
+               "tail_ma": {c: _r(i * 1e3) for c, i in su["tail_a"].items()}}
     return {"cell": "bias_gen", "kit": sizing.KIT,
             "bias": {"vdd_v": sized.spec["supply.vdd_v"],
                      "reference_ua": _r(sized.reference[sized.tt][0] * 1e6),
                      "ripple_hz": sized.ripple_hz},
-            "targets": {}, "devices": devices, "legs": legs,
+            "targets": {}, "devices": devices, "legs": legs, "startup": startup,
             "nets": {device.name: list(device.nodes) for device in sized.devices}}
 
 

@@ -75,7 +75,7 @@ build/explain/gain.png.
 | cell | drawn | DRC (kit deck) | signoff lvs, pex | kit LVS | bench |
 |---|---|---|---|---|---|
 | gilbert_core | yes | clean | pass ("rc"); P/N balance within 1.01 % | match | core_gain, core_balance (project stretch rows) |
-| bias_gen | yes | clean | pass ("rc") | match | bias (five binding leg supply rows, met at three corners; open_filter_cap and open_tail_filter_cap caught; reference_drift) |
+| bias_gen | yes | clean | pass ("rc") | match | bias (five binding leg supply rows, met at three corners; open_filter_cap and open_tail_filter_cap caught; reference_drift); startup with gilbert_core (startup_vce met at tt and ss_hot, open at ff_cold: 1.530 V; startup_settled; no_startup caught; startup_time stretch) |
 | dac, cmfb, rx_mixer | no | | | | |
 
 Conversion gain of gilbert_core alone (bench-side 2 mA tail, LO 0.316 V peak at 2.400 GHz,

@@ -31,9 +31,11 @@ sizing/bias_gen.yaml, xschem/bias_gen.sch, its symbol and the bias lines of the 
   gate-drain overlap no longer sees a VSS-referenced node (design review R33). MP1 and the
   copies all sit at the same VSD, 0.35 V at tt (0.29 to 0.41 V over the corners and crossings),
   so the ratios hold without the mirror's VSD error.
-- Start-up. MS2, a weak PMOS pull-up (0.5/20 um), lifts SU while NG is low, and MS1 then pulls
-  PG down. Once NG is up, MS3 holds SU low. MS2's current flows for as long as the reference
-  runs.
+- Start-up. MS2, a weak PMOS pull-up (0.5/20 um), lifts SU while the reference is off, and MS1
+  (2/1 um) then pulls PG down. QS, an npn13G2 on node A beside Q1, copies Q1's current through
+  its cascode MS3 (4/1 um, gate NG), so SU falls as soon as the reference runs. MS2's current
+  flows for as long as the reference runs. A timer and three switches help the legs up; the
+  section "Start-up" below gives them and the bench.
 - Legs. Each leg takes its own cascoded PMOS copy of PG, so a fault in one leg moves no other.
   - tail: an NMOS diode, a 209 kohm/7.36 pF filter to VSS, and the sink MNT.
   - dac: an NMOS diode and sink pull the DAC unit's current through MPDD, one DAC unit wired as
@@ -147,12 +149,149 @@ before (the landed cell, signoff run of 2026-12-22 on main 7e66404) and after th
 - PC (the cascode gate line) holds 44.3 fF to VSS. It moves the copies only through their VSD,
   which the cascodes make a small term.
 
-## Start-up charge
+## Start-up
 
-Each filtered line must reach its level at start-up. A line filtered to VDD starts at VDD, since
-its cap holds it there as VDD rises, and must fall; one filtered to VSS starts at 0 and must
-rise. `studies/startup_charge/run.py` (the schematic's .op at tt, the caps and gate loads that
-`size bias` counts) gives the charge and the current that delivers it in 0.45 us:
+The landed reference (issue 13) never started in a supply ramp: with R2A = R2B it has a second
+state at low current, and the ramp left it there, with PG at 2.94 V, no tail and the quad at
+3.57 V of V_CE. MS3 then sensed NG alone. We added:
+
+- QS and MS3: QS copies Q1's current from node A, so SU stays up until the reference carries
+  current, not until NG moves.
+- The timer: MSTD (0.5/4 um, a copy of PG) charges MCT, a 10.75/10 um MOS cap (two fingers)
+  of about 0.5 pF, on T; MTR holds T at 0 while SU is up. Two inverters read T: EB trips low (MGP 0.5/4 um, MGN
+  4/1 um), EN trips high (MEP 4/1 um, MEN 0.5/4 um); MBP/MBN give ENB.
+- The boost, while EB is high: MSB (4/1 um) pulls PG down, MSC (1/2 um) pulls the cascode gate
+  PC down, MSF (4/1 um) pulls PGF down. EB falls at 0.58 to 0.59 us of the 1 us ramp.
+- The filter switches, while EN is high: one across each filter resistor, NMOS 2/0.5 um on EN
+  for the lines filtered to VSS (NTF, GLF, GRF), PMOS 4/0.5 um on ENB for those filtered to VDD
+  (DACG, CMREF), both on PGF. EN falls at 5.7 to 7.2 us; the filters then take over.
+
+`size bias` sizes these from the spec (bias_gen.startup_timer_pf 0.5 pF, boost_w_um 4 um,
+startup_ua 75 uA, supply.ramp_us 1 us), writes the bench's ramp and length, and predicts each
+line's 10 to 90 % charge time as 0.8 C dV / 75 uA and the tail as VDD passes 3.2 V (its leg's
+operating point).
+
+### The startup bench
+
+benches/startup.sp joins bias_gen and gilbert_core: VDD from 0 to 3.6 V in 1 us, the core's LO
+and RF bases on VBLO and VBRF (no swing), its tail on bias_gen's TAIL, DACG into a full-scale
+replica of the DAC (15 units, drain at 0.75 VDD), CMI into 1.0 V. The run is 15 us with a 1 ns
+maximum step: the ramp and five time constants of the slowest filter at its slowest corner.
+lean_bias.startup prints the largest V_CE of every npn13G2 of both cells with its time, each
+leg's time to come within 1 % of its final value, the reference's settling time, each line's
+charge time and the tail at 3.2 V. A leg's final value is the run's last point; it must lie
+within 10 % of `size bias`'s value at the corner (or the cell is not running) and the leg must
+stay within 1 % of it over at least the run's last third (or it is still moving).
+
+- The first form of the bench took each final value from an .op at 3.6 V. On the no_startup
+  copy the .op has two solutions, off and running, and failed to converge at one corner or
+  another as the deck changed (ss_hot, then ff_cold, then tt), which voids the run, so a fault
+  read as an error and not as a failed row. The last point needs no .op. On the built cell the
+  two forms agree: the last point lies 0.01 to 0.08 % from the .op at the three corners.
+
+Extracted bias_gen and gilbert_core, the signoff run of 2026-12-22 behind this landing
+(`signoff run signoff/rx_mixer.toml`, the startup bench's run logs):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| largest V_CE, quad | 1.443 V at 6.84 us (Q3 to Q6 alike) | 1.418 V at 0.45 us (Q3A/B, Q4A/B) | 1.530 V at 5.90 us (Q3 to Q6 alike) |
+| quad V_CE at the end, 3.6 V | 1.432 V | 1.366 V | 1.516 V |
+| largest V_CE in bias_gen | 0.771 V (Q1) | 0.720 V (Q1) | 0.875 V (QS) |
+| tail within 1 % | 1.98 us | 2.39 us | 1.67 us |
+| dac within 1 % | 3.52 us | 4.60 us | 2.47 us |
+| cmfb within 1 % | 2.60 us | 3.15 us | 2.15 us |
+| VB_LO within 1 % (startup_time, the slowest leg) | 3.94 us | 4.98 us | 3.12 us |
+| VB_RF within 1 % | 3.61 us | 4.43 us | 2.94 us |
+| reference (CMI) within 1 % | 6.67 us | 7.33 us | 5.79 us |
+| tail as VDD passes 3.2 V | 3.72 mA | 3.52 mA | 3.52 mA |
+| final value against `size bias` | -0.6 to +2.6 % | -0.7 to +2.7 % | -1.6 to +2.5 % |
+
+- At tt and ff_cold the largest V_CE comes when EN opens the switches: the EN lane couples
+  about 24 fF into GLF, VB_LO dips and the quad rises 11 to 14 mV over its end state. At
+  ss_hot it comes at 0.45 us, as QS kicks the reference at 1.6 V of VDD.
+- At ff_cold the end state alone is over the 1.5 V row: the bench's tail is bias_gen's tail
+  leg, 1.543 mA, without the CMFB's share, so OUTP sits 0.635 V under VDD where CMREF asks for
+  0.9 V. startup_vce stays open at ff_cold (rx_mixer:spec:startup_vce) until the cmfb cell
+  joins the bench. Five designs were tried: the switches and the QS kick alone gave 1.76 to
+  1.98 V, with the PG boost 1.54 to 1.67 V, with the PC pull and a switch on PGF 1.44 to
+  1.53 V (extracted), with MSF 1.445, 1.375 and 1.532 V (tt, ss_hot, ff_cold), and with the
+  smaller timer the figures above.
+- The tail reaches 2.2 to 2.8 times its operating point as VDD passes 3.2 V: the reference
+  overshoots after the boost ends (CMI 49.1 uA against 20.3 uA at tt), and the tail follows
+  it. The plan asks for about 1 mA there (design review R21); the prediction, the leg's
+  operating point, misses (miss:startup:tail_at_3v2, sizer:startup_tail_at_3v2:*).
+- The planted case no_startup cuts MS1, MSB and MSF from PG and PGF; the legs never come
+  within 1 % and startup_settled fails.
+
+### Supply rejection with the start-up
+
+The start-up parts cost supply rejection. The bias bench on the extracted cell (the signoff run
+of 2026-12-22 behind this landing) against the cell before them (the clean-clone CI run of the
+redrawn bias_gen, 2026-12-22; tt again by signoff sim of the bias bench on main fa02bec, the
+same 4.44 uA/V):
+
+| leg | with the start-up, tt / ss_hot / ff_cold | before, tt / ss_hot / ff_cold | limit |
+|---|---|---|---|
+| tail | 5.17 / 4.37 / 6.22 uA/V | 4.44 / 3.70 / 5.42 uA/V | 8.1 |
+| dac | 2.17 / 1.65 / 2.94 uA/V | 1.97 / 1.49 / 2.69 uA/V | 3.523 |
+| cmfb | 4.92 / 4.23 / 5.86 mV/V | 4.40 / 3.73 / 5.35 mV/V | 9.133 |
+| VB_LO | 8.80 / 8.09 / 9.66 mV/V | 6.84 / 6.24 / 7.60 mV/V | 21.53 |
+| VB_RF | 7.43 / 6.85 / 8.13 mV/V | 5.67 / 5.20 / 6.28 mV/V | 14.36 |
+
+- Every row holds; the dac leg's 2.0 uA/V target (miss:bias:dac_leg_55db) is further off.
+- The first timer (MSTD 2/4 um on 2 pF) gave a tail of 5.78 uA/V at tt. MSTD sits in triode
+  with T at VDD, so half its channel couples PG to T, and T's cap holds T to VSS at 1 MHz. A
+  0.5/4 um copy on 0.5 pF gives 5.17 uA/V.
+- The rest is wiring. `studies/bias_rails/run.py` gives PG 37.9 fF to VSS against 28.8 fF
+  before, PGF 18.7 against 11.6 fF and PC 48.1 against 44.3 fF: the stubs of the NMOS
+  devices on these nets (MSB, SWPGN, MSF, MSC; MS1's was there before) cross the substrate.
+  A PMOS pull-down with its bulk on VDD would keep them over the VDD well; we have not tried
+  it.
+
+### Charge times, predicted and simulated
+
+`make explain` sets each line's charge time beside the extracted bench (the signoff run of
+2026-12-22 behind this landing); 20 % is the tolerance, counted on the simulated figure:
+
+| line | level, tt | predicted tt / ss_hot / ff_cold | extracted tt / ss_hot / ff_cold |
+|---|---|---|---|
+| NTF (tail) | 0.920 V | 0.107 / 0.115 / 0.098 us | 0.114 / 0.130 / 0.099 us |
+| DACG (dac) | 0.864 V | 0.521 / 0.562 / 0.475 us | 0.893 / 1.284 / 0.514 us |
+| CMREF (cmfb) | 0.900 V | 0.071 / 0.078 / 0.064 us | 0.157 / 0.159 / 0.160 us |
+| GLF (vb_lo) | 1.558 V | 0.126 / 0.140 / 0.112 us | 0.329 / 0.347 / 0.316 us |
+| GRF (vb_rf) | 0.898 V | 0.072 / 0.081 / 0.065 us | 0.193 / 0.197 / 0.203 us |
+| PGF (followers' feeds) | 0.865 V | 0.076 / 0.082 / 0.070 us | 0.057 / 0.068 / 0.047 us |
+
+- NTF holds at the three corners and DACG at ff_cold; the other 14 charge times and the three
+  tail figures are outside, each a sizer:startup_* row of the pending list with both values.
+- GLF and GRF follow the supply ramp, not a current: 0.8 of the level at 3.6 V/us is 0.35 and
+  0.20 us. CMREF's drop grows with the reference, 0.16 us against 0.20 us on the ramp. DACG
+  charges at about 44 uA at tt and 30 uA at ss_hot. MSF pulls PGF with 84 to 123 uA.
+- On the schematic at tt (tests/test_startup.py; signoff sim --schematic, 2026-12-22): NTF
+  0.119 us, within; the tail at 3.2 V 3.65 mA, outside.
+
+### Other ramps
+
+`bash studies/startup_ramps/run.sh` (signoff sim on the extracted cells, once, outside CI,
+2026-12-22), 14 us after the ramp, and 30 us after the 100 ns ramp:
+
+| ramp | corner | largest V_CE | legs within 1 % | tail at 3.2 V |
+|---|---|---|---|---|
+| 100 ns | tt | 2.62 V at 82 ns | still moving at 14.1 us; 14.42 us in the 30.1 us run | 0.015 mA |
+| 100 ns | ss_hot | 2.83 V at 89 ns | still moving at 14.1 us; 17.89 us in the 30.1 us run | 0.076 mA |
+| 10 us | tt | 1.445 V at 12.2 us | 9.79 us | 1.39 mA |
+| 10 us | ss_hot | 1.386 V at 10.0 us | 10.02 us | 1.27 mA |
+
+- A 100 ns ramp outruns the start-up: VDD is at 3.6 V before the reference runs, and the quad
+  sees 2.62 to 2.83 V with the tail off (miss:startup:ramp_100ns). The legs then settle only
+  after EN opens the switches, behind the 70 kHz filters.
+- A 10 us ramp holds the row; at tt the peak is again the opening of the switches.
+
+### Charge at 0.45 us
+
+Before the start-up was built, `studies/startup_charge/run.py` (the schematic's .op at tt, the
+caps and gate loads that `size bias` counts) gave the charge each line needs and the current
+that delivers it in 0.45 us:
 
 | line | C | swing | charge | current for 0.45 us |
 |---|---|---|---|---|
@@ -162,9 +301,6 @@ rise. `studies/startup_charge/run.py` (the schematic's .op at tt, the caps and g
 | GLF (vb_lo) | 7.55 pF | 1.558 V | 11.8 pC | 26.1 uA |
 | GRF (vb_rf) | 7.55 pF | 0.898 V | 6.8 pC | 15.1 uA |
 | PGF (followers' feeds) | 8.27 pF | 0.866 V | 7.2 pC | 15.9 uA |
-
-The start-up issue supplies these (design review R21, R29). The PG cap to VDD, kept in reserve,
-is not drawn, so PG needs no extra pull-down.
 
 ## Layout
 
@@ -184,7 +320,8 @@ lanes between two rails of its own, so a lane of one kind never runs beside a la
   from one TopMetal1 spine, reached by one TopMetal1 branch from the line's lane; the
   filter-cap faults cut that branch.
 - The reference's npn13G2 form a 3 x 3 square, Q1 in the middle and the eight Q2 around it,
-  with a dummy at each row end (QD1 to QD6, all terminals on VSS). Each C pin climbs on Metal3
+  with a dummy at each row end (QD1 to QD5, all terminals on VSS) but the last, where QS, the
+  start-up's copy of Q1, stands. Each C pin climbs on Metal3
   to its net's Metal2 line in the channel above its row and each B pin drops to the channel
   below.
 - MP1 and MP2 share one PCell of 12 fingers whose drains alternate. MN1 and MN2, whose sources
@@ -195,7 +332,8 @@ lanes between two rails of its own, so a lane of one kind never runs beside a la
   Metal1, so only its two end nodes reach lanes.
 - The NWell ties under the VDD rails are short pieces where no stub passes. A continuous
   contact column kept Magic's resistance extraction busy for ten minutes, when we stopped it.
-- Area 268 590 um2 (signoff's figure; 148 610 um2 before the redraw), most of it the caps:
+- Area 324 040 um2 (signoff's figure, the signoff run of 2026-12-22 with the start-up;
+  268 590 um2 before the start-up, 148 610 um2 before the redraw), most of it the caps:
   12 cap_cmim of 70 x 70 um, 58 800 um2 of MIM and 88.3 pF at tt (51.5 pF on DACG, 7.36 pF on
   each other line), in two columns with their sheets. DRC is clean on the kit's decks. signoff
   lvs and pex ("rc") pass, and the kit's KLayout LVS gives a match.
@@ -204,21 +342,22 @@ lanes between two rails of its own, so a lane of one kind never runs beside a la
 
 ## Extracted
 
-The clean-clone CI run of 2026-12-22 (`signoff run signoff/rx_mixer.toml`, the bias bench's
-run logs):
+The signoff run of 2026-12-22 behind this landing, with the start-up (`signoff run
+signoff/rx_mixer.toml`, the bias bench's run logs):
 
 | figure | tt | ss_hot | ff_cold | predicted, tt |
 |---|---|---|---|---|
-| tail | 1.388 mA | 1.266 mA | 1.536 mA | 1.403 mA |
-| dac, full scale | 276.0 uA | 249.0 uA | 309.6 uA | 272.8 uA |
-| cmfb drop | 0.901 V | 0.905 V | 0.900 V | 0.900 V |
-| VB_LO | 2.329 V | 2.362 V | 2.297 V | 2.350 V |
-| VB_RF | 1.680 V | 1.697 V | 1.663 V | 1.690 V |
-| reference drift (CMI, -40 to 85 C) | -45.4 ppm/C | -23.1 ppm/C | -61.2 ppm/C | |
+| tail | 1.384 mA | 1.261 mA | 1.531 mA | 1.403 mA |
+| dac, full scale | 275.2 uA | 248.1 uA | 308.8 uA | 272.8 uA |
+| cmfb drop | 0.899 V | 0.902 V | 0.897 V | 0.900 V |
+| VB_LO | 2.326 V | 2.356 V | 2.294 V | 2.350 V |
+| VB_RF | 1.679 V | 1.695 V | 1.663 V | 1.690 V |
+| reference drift (CMI, -40 to 85 C) | -52.7 ppm/C | -33.8 ppm/C | -66.3 ppm/C | |
 
-- Every leg's DC figure is within 2 % of its prediction at the three corners.
+- Every leg's DC figure is within 2.3 % of its prediction at the three corners; the largest
+  is the tail at ff_cold, 1.531 against 1.567 mA.
 - At the four crossings (`studies/bias_crossings/run.py` on signoff's extracted deck, once,
-  outside CI) every leg row holds: tail 3.74 / 5.36 / 3.53 / 5.74 uA/V, dac 1.80 / 2.24 / 1.52
+  outside CI, on the cell before the start-up) every leg row holds: tail 3.74 / 5.36 / 3.53 / 5.74 uA/V, dac 1.80 / 2.24 / 1.52
   / 2.65 uA/V, cmfb 3.96 / 4.98 / 3.69 / 5.38 mV/V, VB_LO 6.03 / 7.87 / 5.98 / 7.96 mV/V and
   VB_RF 5.02 / 6.50 / 4.99 / 6.55 mV/V (ss_cold / ff_hot / fast_active / slow_active), and
   every DC figure lies within 2 % of its prediction.

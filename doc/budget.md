@@ -58,10 +58,13 @@ Magic extracts each MOS finger as an instance of its own.
 |---|---|---|---|---|---|---|
 | bias_gen, first layout (signoff run of 2026-12-22 on main 7e66404) | 196 | 9 | 85 | 11 | 1 715 | 2 005 |
 | bias_gen, redrawn with cascodes and rail lanes (signoff run of 2026-12-22) | 239 | 15 | 110 | 12 | 2 360 | 2 010 |
+| bias_gen with the start-up (signoff run of 2026-12-22) | 259 | 15 | 110 | 12 | 3 240 | 2 200 |
 | gilbert_core | 0 | 14 | 8 | 2 | 174 | 101 |
 
 The redraw added 11 cascodes (43 fingers), six dummy npn13G2, the cascode gate's rppd and the
-PGF filter, and 645 wire resistors, most of them on the two lane fields.
+PGF filter, and 645 wire resistors, most of them on the two lane fields. The start-up added
+20 MOS fingers (the timer, its inverters, the boost and pull devices, seven filter switches),
+QS in place of a dummy, and 880 wire resistors.
 
 ## Joined deck
 
@@ -109,8 +112,14 @@ varied by about 40 % between runs.
 | make explain: bias_gen's legs | bias_gen schematic, the bias bench | 3 runs | | under 3 |
 | make explain and pytest: tests/test_explain.py, tests/test_stack.py | gilbert_core schematic, .op | 3 + 2 .op runs | | under 2 |
 | pytest: tests/test_size_mixer.py | none (three sizer runs) | | | about 45 |
+| signoff: startup, tt, ss_hot, ff_cold | extracted bias_gen and gilbert_core in one deck, KLU, 15 us at 1 ns | 3 x about 15 020 | about 11.5 (170 to 180 s a run in the signoff run of 2026-12-22) | about 525 |
+| signoff: fault no_startup (the startup bench on the patched copy, three corners, with its layout, lvs and pex) | patched bias_gen and the core | 3 x about 15 020 | | about 525 |
+| pytest: tests/test_startup.py, schematic at tt | bias_gen and gilbert_core schematics | about 15 020 | | about 40 |
+| studies/startup_ramps/run.sh (by hand, not in CI) | extracted, 100 ns and 10 us ramps at tt and ss_hot | 2 x 14 100, 2 x 30 100, 2 x 24 000 | | about 12 min wall on 6 workers |
 
-ngspice in one signoff run: about 375 core-seconds of the 80 core-minutes the plan allows.
+ngspice in one signoff run: about 1 400 core-seconds with the startup bench and its fault
+(about 375 before), of the 80 core-minutes the plan allows. The signoff run of 2026-12-22
+took spec 229 s and faults 600 s of wall time.
 
 ## CI
 

@@ -151,20 +151,22 @@ before (the landed cell, signoff run of 2026-12-22 on main 7e66404) and after th
 
 ## Start-up
 
-The landed reference (issue 13) never started in a supply ramp: with R2A = R2B it has a second
+The reference as first landed never started in a supply ramp: with R2A = R2B it has a second
 state at low current, and the ramp left it there, with PG at 2.94 V, no tail and the quad at
 3.57 V of V_CE. MS3 then sensed NG alone. We added:
 
 - QS and MS3: QS copies Q1's current from node A, so SU stays up until the reference carries
   current, not until NG moves.
 - The timer: MSTD (0.5/4 um, a copy of PG) charges MCT, a 10.75/10 um MOS cap (two fingers)
-  of about 0.5 pF, on T; MTR holds T at 0 while SU is up. Two inverters read T: EB trips low (MGP 0.5/4 um, MGN
-  4/1 um), EN trips high (MEP 4/1 um, MEN 0.5/4 um); MBP/MBN give ENB.
+  of about 0.5 pF, on T; MTR holds T at 0 while SU is up. Two inverters read T: EB trips low
+  (MGP 0.5/4 um, MGN 4/1 um), EN trips high (MEP 4/1 um, MEN 0.5/4 um); MBP/MBN give ENB.
 - The boost, while EB is high: MSB (4/1 um) pulls PG down, MSC (1/2 um) pulls the cascode gate
-  PC down, MSF (4/1 um) pulls PGF down. EB falls at 0.58 to 0.59 us of the 1 us ramp.
+  PC down, MSF (4/1 um) pulls PGF down. EB falls at 0.58 to 0.59 us of the 1 us ramp (the
+  signoff run of 2026-12-22, three corners).
 - The filter switches, while EN is high: one across each filter resistor, NMOS 2/0.5 um on EN
   for the lines filtered to VSS (NTF, GLF, GRF), PMOS 4/0.5 um on ENB for those filtered to VDD
-  (DACG, CMREF), both on PGF. EN falls at 5.7 to 7.2 us; the filters then take over.
+  (DACG, CMREF), both on PGF. EN falls at 5.7 to 7.2 us (same run); the filters then take
+  over.
 
 `size bias` sizes these from the spec (bias_gen.startup_timer_pf 0.5 pF, boost_w_um 4 um,
 startup_ua 75 uA, supply.ramp_us 1 us), writes the bench's ramp and length, and predicts each
@@ -356,11 +358,12 @@ signoff/rx_mixer.toml`, the bias bench's run logs):
 
 - Every leg's DC figure is within 2.3 % of its prediction at the three corners; the largest
   is the tail at ff_cold, 1.531 against 1.567 mA.
-- At the four crossings (`studies/bias_crossings/run.py` on signoff's extracted deck, once,
-  outside CI, on the cell before the start-up) every leg row holds: tail 3.74 / 5.36 / 3.53 / 5.74 uA/V, dac 1.80 / 2.24 / 1.52
-  / 2.65 uA/V, cmfb 3.96 / 4.98 / 3.69 / 5.38 mV/V, VB_LO 6.03 / 7.87 / 5.98 / 7.96 mV/V and
-  VB_RF 5.02 / 6.50 / 4.99 / 6.55 mV/V (ss_cold / ff_hot / fast_active / slow_active), and
-  every DC figure lies within 2 % of its prediction.
+- At the four crossings (`studies/bias_crossings/run.py` on the signoff run of 2026-12-22 with
+  the start-up, once, outside CI) every leg row holds: tail 4.37 / 6.26 / 4.16 / 6.58 uA/V,
+  dac 1.97 / 2.48 / 1.68 / 2.89 uA/V, cmfb 4.41 / 5.58 / 4.19 / 5.91 mV/V, VB_LO 7.79 /
+  10.07 / 7.77 / 10.08 mV/V and VB_RF 6.60 / 8.45 / 6.60 / 8.45 mV/V (ss_cold / ff_hot /
+  fast_active / slow_active), and every DC figure lies within 2.1 % of its prediction (the
+  tail at slow_active, 1.531 against 1.564 mA).
 - The bench's .op of the extracted cell failed to converge with KLU at ff_hot (default gmin),
   at ff_cold (gmin 1e-15 S) and, on the open_filter_cap copy, in the temperature sweep at
   -40 C (gmin 1e-10 S). The bench therefore runs on Sparse 1.3 with gmin 1e-10 S, which

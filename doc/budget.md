@@ -22,9 +22,11 @@ gilbert_core at tt, on the deck and netlist that signoff wrote for core_gain:
 | same command, two runs in the work tree after it, nothing else running | 10 008 | 6.05, 5.04 | 0.604, 0.504 |
 | clean-clone CI run of 2026-12-22 (bias_gen laid out), `make budget`, "rc" | 10 008 | 4.89 | 0.488 |
 | clean-clone CI run of 2026-12-22 (bias_gen redrawn), `make budget`, "rc" | 10 008 | 11.02 | 1.101 |
+| clean-clone CI run of 2026-12-22 (bias_gen start-up, a9fc2d7), `make budget`, "rc" | 10 008 | 3.87 | 0.387 |
 
-The core's netlist is the same in the last two rows; the rise to 1.101 ms came with the
-redrawn bias_gen landing and we have not traced it (one run, at the end of CI).
+The core's netlist is the same in the last three rows; the rise to 1.101 ms came with the
+redrawn bias_gen landing and was gone in the next (one run each, at the end of CI); we have
+not traced it.
 
 The plan's figure for an extracted netlist is 0.77 to 2.57 ms a point (design review R1); this
 core, with no MOS and its 166 wire resistors, is below it. The figure doubled with the re-sized
@@ -135,5 +137,6 @@ took spec 229 s and faults 600 s of wall time.
 | bias_gen sized and its schematic benched (clean clone, `bash .ci/run`, 2026-12-21) | 8 | 387 s | 394 passed, 5 xfailed (listed misses) in 200 s | SIGNOFF OPEN |
 | bias_gen laid out, its bias bench in signoff (clean clone, `bash .ci/run`, 2026-12-22) | 8 | 469 s | 401 passed, 5 xfailed (listed misses) in 197 s | SIGNOFF OPEN, spec 87 s, pex 35 s, drc 17 s, faults 68 s |
 | bias_gen redrawn for supply rejection, binding leg rows, two cap faults (clean clone, `bash .ci/run`, 2026-12-22) | 8 | 765 s | 424 passed, 4 xfailed (listed misses) in 320 s | SIGNOFF OPEN, spec 148 s, pex 42 s, drc 19 s, faults 136 s |
+| bias_gen start-up, the startup bench and no_startup (clean clone of a9fc2d7, `bash .ci/run`, 2026-12-22) | 8 | 1 212 s | 457 passed, 5 xfailed (listed misses) in 288 s | SIGNOFF OPEN, spec 250 s, pex 48 s, drc 18 s, faults 537 s |
 
 The plan's bound: 30 min on 8 cores, 60 min on 2 cores.

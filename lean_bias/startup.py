@@ -11,13 +11,14 @@ HOLD = 1.0 / 3      # and within 1 % over at least this share of the run, at its
 CHARGED = 0.10      # a line charges from 10 to 90 % of its level
 TAIL_CHECK_V = 3.2  # the tail must be up before VDD passes this (design review R21)
 
-# leg -> (column, sign); each leg's final value is its value at the end of the run
-LEGS = {"tail": ("i(vmt)", -1.0), "dac": ("i(vrepi)", -1.0), "cmfb": ("v(cmref)", -1.0),
-        "vb_lo": ("v(vblo)", 1.0), "vb_rf": ("v(vbrf)", 1.0)}
-REFERENCE = ("i(vcmi)", -1.0)
-# filtered line -> whether its level is counted from VDD (a line with its cap to VDD)
-LINES = {"xbias.ntf": False, "xbias.glf": False, "xbias.grf": False, "dacg": True,
-         "cmref": True, "xbias.pgf": True}
+# what each column measures: "sink" a current into the cell, "drop" a voltage under VDD,
+# "level" a voltage over VSS
+LEGS = {"tail": ("i(vmt)", "sink"), "dac": ("i(vrepi)", "sink"), "cmfb": ("cmref", "drop"),
+        "vb_lo": ("vblo", "level"), "vb_rf": ("vbrf", "level")}
+REFERENCE = ("i(vcmi)", "sink")
+# filtered lines; those with their cap to VDD count their level from VDD
+LINES = {"xbias.ntf": "level", "xbias.glf": "level", "xbias.grf": "level", "dacg": "drop",
+         "cmref": "drop", "xbias.pgf": "drop"}
 CONTROL = ("xbias.en", "xbias.eb")
 RECORD = "sizing/bias_gen.yaml"
 
@@ -29,9 +30,9 @@ class StartupError(ValueError):
 # READERS
 
 def read_table(path):
-    """Column name -> list of floats of an ngspice wrdata file written with wr_singlescale and
-    wr_vecnames; names normalised (v(x) and x alike to x, x#branch to i(x)), the first column
-    named time, or scale when it is not."""
+    """Column name -> list of floats of a transient's ngspice wrdata file written with
+    wr_singlescale and wr_vecnames; names normalised (v(x) and x alike to x, x#branch to
+    i(x)); the first column is time."""
     try:
         with open(path, encoding="utf-8") as fh:
             lines = [line.split() for line in fh if line.strip()]
@@ -43,7 +44,7 @@ def read_table(path):
         raise StartupError("%s: no data under the header" % path)
     names = [column_name(name) for name in lines[0]]
     if names[0] != "time":
-        names[0] = "scale"          # an operating point's file leads with a copy of a vector
+        raise StartupError("%s: the first column is %s, not time" % (path, names[0]))
     if len(set(names)) != len(names):
         raise StartupError("%s: a column is named twice" % path)
     columns = {name: [] for name in names}
@@ -89,8 +90,7 @@ def npn_devices(netlist_path):
     for line in text.splitlines():
         fields = line.split()
         if len(fields) >= 6 and fields[0][0] in "xX" and fields[5].lower() == "npn13g2":
-            devices.append((fields[0][1:].lower() if fields[0][0] in "xX" else fields[0].lower(),
-                            fields[1].lower(), fields[3].lower()))
+            devices.append((fields[0][1:].lower(), fields[1].lower(), fields[3].lower()))
     if not devices:
         raise StartupError("%s: no npn13G2" % netlist_path)
     return cell.lower(), [p.lower() for p in ports], devices
@@ -117,17 +117,20 @@ def node_of(net, inst, ports, nodes):
 
 # MEASURES
 
-def value_at(columns, name):
-    if name == "0":
-        return None
+def series(columns, name):
     if name not in columns:
         raise StartupError("no column %s in the run's data" % name)
     return columns[name]
 
 
-def series(columns, name, sign=1.0):
-    data = value_at(columns, name)
-    return [sign * v for v in data]
+def quantity(columns, name, how):
+    """A column as LEGS and LINES read it: a sink current positive, a drop from VDD."""
+    data = series(columns, name)
+    if how == "sink":
+        return [-v for v in data]
+    if how == "drop":
+        return [a - b for a, b in zip(series(columns, "vdd"), data)]
+    return list(data)
 
 
 def settle_time(times, values, final, tol=SETTLE):
@@ -191,14 +194,8 @@ def figures(tran, npns, expected):
     out["vce_max_v"], out["vce_max_us"] = worst[0], worst[1] * 1e6
 
     settled = True
-    vdd = series(tran, "vdd")
-    for leg, (name, sign) in list(LEGS.items()) + [("reference", REFERENCE)]:
-        if name.startswith("v(") and sign < 0:           # a drop from VDD
-            column = name[2:-1]
-            data = [a - b for a, b in zip(vdd, series(tran, column))]
-        else:
-            column = column_name(name)
-            data = series(tran, column, sign)
+    for leg, (name, how) in list(LEGS.items()) + [("reference", REFERENCE)]:
+        data = quantity(tran, name, how)
         final = data[-1]
         if leg in expected:
             off = final / expected[leg] - 1.0
@@ -222,10 +219,8 @@ def figures(tran, npns, expected):
     out["ref_settle_us"] = out.pop("t_reference_us")
     out["legs_settled"] = 1 if settled else 0
 
-    for line, from_vdd in LINES.items():
-        level = series(tran, line)
-        if from_vdd:
-            level = [a - b for a, b in zip(vdd, level)]
+    for line, how in LINES.items():
+        level = quantity(tran, line, how)
         final = level[-1]
         low, high = (crossing(times, level, share * final) for share in (CHARGED, 1 - CHARGED))
         key = "charge_%s_us" % line.split(".")[-1]
@@ -235,10 +230,10 @@ def figures(tran, npns, expected):
             low, high = 0.0, times[-1]
         out[key] = (high - low) * 1e6
 
-    t_check = crossing(times, vdd, TAIL_CHECK_V)
+    t_check = crossing(times, series(tran, "vdd"), TAIL_CHECK_V)
     if t_check is None:
         raise StartupError("VDD never passes %.1f V" % TAIL_CHECK_V)
-    tail = series(tran, "i(vmt)", -1.0)
+    tail = quantity(tran, *LEGS["tail"])
     k = next(i for i, t in enumerate(times) if t >= t_check)
     out["tail_at_3v2_ma"] = 1e3 * tail[k]
     for name in CONTROL:

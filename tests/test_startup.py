@@ -144,6 +144,7 @@ def test_missing_column_fails():
 @pytest.mark.parametrize("case, message", [("garbled.txt", "not a number"),
                                            ("short_row.txt", "has 2 fields"),
                                            ("twice.txt", "named twice"),
+                                           ("no_time.txt", "not time"),
                                            ("absent.txt", "no such file")])
 def test_bad_files_fail(case, message):
     with pytest.raises(startup.StartupError, match=message):

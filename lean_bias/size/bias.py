@@ -257,7 +257,7 @@ class Leg:
     transfer_open: float = 0.0  # the same with its filter cap cut
     source_ripple: float = 0.0  # dac: the diode's VSG ripple a volt of VDD, before the filter
     gate_pf: float = 0.0       # gate capacitance on the filtered line, counted in the pole
-    switch: str = ""           # the filtered line that the start-up switch joins to its node
+    line: str = ""             # the filtered line, joined to its node by the start-up switch
     line_v: dict = field(default_factory=dict)      # corner -> the line's distance from its rail
     filter_ohm: float = 0.0
     filter_pf: float = 0.0
@@ -540,7 +540,7 @@ class Context:
         if rail == "VDD":
             self.parts.append(mos("SW" + prefix, PMOS, node, "ENB", line, "VDD",
                                   SWITCH_W_UM[PMOS], SWITCH_L_UM))
-        leg.switch = line
+        leg.line = line
         leg.filter_ohm, leg.filter_pf, leg.caps, leg.rail = rppd_ohm(r_size), c_pf, caps, rail
         leg.gate_pf = gate_pf
         for c in self.corners:
@@ -592,7 +592,7 @@ def startup_figures(sized):
             c_f = leg.filter_pf * 1e-12 * cap_factor(spec.corners[c].cap) + leg.gate_pf * 1e-12
             times[c] = charge_time_s(c_f, leg.line_v[c], i_su)
             poles.append(leg.pole_hz[c])
-        lines[leg.switch] = {"pf": leg.filter_pf + leg.gate_pf,
+        lines[leg.line] = {"pf": leg.filter_pf + leg.gate_pf,
                              "level_v": {c: leg.line_v[c] for c in locked}, "charge_s": times}
     stop = run_length_s(spec["supply.ramp_us"] * 1e-6, poles)
     tail = {c: sized.legs["tail"].values[c] for c in locked} if "tail" in sized.legs else {}
@@ -989,10 +989,10 @@ def record_data(sized):
     su = sized.startup
     startup = {"current_ua": _r(su["current_a"] * 1e6), "ramp_us": su["ramp_us"],
                "run_us": su["run_us"],
-               "lines": {line: {"pf": _r(entry["pf"]),
-                                "level_v": {c: _r(v) for c, v in entry["level_v"].items()},
-                                "charge_us": {c: _r(t * 1e6) for c, t in entry["charge_s"].items()}}
-                         for line, entry in su["lines"].items()},
+               "lines": {line: {"pf": _r(e["pf"]),
+                                "level_v": {c: _r(v) for c, v in e["level_v"].items()},
+                                "charge_us": {c: _r(t * 1e6) for c, t in e["charge_s"].items()}}
+                         for line, e in su["lines"].items()},
                "tail_ma": {c: _r(i * 1e3) for c, i in su["tail_a"].items()}}
     return {"cell": "bias_gen", "kit": sizing.KIT,
             "bias": {"vdd_v": sized.spec["supply.vdd_v"],

@@ -78,9 +78,13 @@ layouts: $(foreach c,$(CELLS),build/gds/$(c).gds)
 build/gds/%.gds: layout/%.py sizing/%.yaml lean_bias/layout/draw.py lean_bias/layout/place.py \
     lean_bias/layout/rails.py \
     lean_bias/sizing.py
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONPATH=$(CURDIR) klayout -zz -r $< \
-	    -rd root=$(CURDIR) -rd out=$(CURDIR)/$@
+	mkdir -p build/gds build/tmp
+# The kit's PCell library writes and deletes /tmp/<module>_pre.py as it loads, so two
+# klayout runs at once (signoff builds its fault copies side by side) can lose the file:
+# each run gets a TMPDIR of its own.
+	tmp=$$(mktemp -d -p build/tmp) && TMPDIR=$(CURDIR)/$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) \
+	    PYTHONPATH=$(CURDIR) klayout -zz -r $< -rd root=$(CURDIR) -rd out=$(CURDIR)/$@ \
+	    && rm -rf $$tmp
 	test -s $@
 
 # One command a device writes its three corners (DEVICE_tt, _ss, _ff) and the spec's

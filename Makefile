@@ -29,7 +29,7 @@ export PDK_ROOT PYTHON_EXE
 # The kit of this project; the machine's default $PDK names another kit.
 export PDK := ihp-sg13g2
 
-CELLS := gilbert_core bias_gen
+CELLS := gilbert_core bias_gen dac
 SCHEMATIC_CELLS := $(CELLS)
 TABLE_DEVICES := sg13_hv_nmos sg13_hv_pmos npn13G2 rppd
 TABLE_SOURCES := lean_bias/tables.py lean_bias/kit.py lean_bias/ngspice.py lean_bias/benches.py \

@@ -80,8 +80,10 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - cutting one MSB unit leaves SI(+15) at 10.1 %: the range row passes
      - medium
      - the 8 MSB units share one drain line; the fault cuts it (expected range 6.0 %)
-     - none yet
-     - waits: dac cell (order of work 6)
+     - `signoff sim` and signoff run on the patched dac cell: full scale -52.97, -52.86 and
+       -53.06 % against the prediction (tt, ss_hot, ff_cold), 7/15 of it by hand -53.3 %
+     - partly: open_dac_msb is a [[fault]] on the dac cell's dac_cell_full_scale row; the
+       entry on spec:dac_range waits for rx_mixer
    * - R8 start-up V_CE
      - all three legs behind 2 us filters in a 1 us ramp to 3.6 V: quad V_CE 2.86 V (the
        review estimated 1.83 V)
@@ -234,9 +236,10 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
        self-mixing (the architecture document, section 3)
      - the -10 and -30 dBc cases against the schematic's device currents, both forms printed;
        an injected and a redistributed hand case in the estimator's tests
-     - waits: the dac cell (its own issue) brings the estimator repair; listed as
-       miss:analysis:si_minus_10dbc (12.3 % against 14.1 % at tt, 1.387 against 1.408 % at
-       -30 dBc)
+     - done: lean_bias/analysis/mixer.py has both forms with k; the gilbert_core schematic at
+       tt reads 14.05 % (redistributed form), 12.32 % (DAC form) and 14.01 % from the loads'
+       currents at -10 dBc, 1.407, 1.387 and 1.403 % at -30 dBc, the hand equation 14.08 and
+       1.408 % (tests/test_predict.py, tests/test_imbalance.py); the miss row is gone
    * - R26 DAC gate line plate
      - ff_cold, code +15, gate line on the Metal5 bottom plate of a 40 pF cap: about 211 fF to
        the substrate, PSRR 38.9 dB (40.1 dB at tt); on the top plate 57.7 dB
@@ -287,7 +290,8 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
        (R27); .op and .ac timed on the extracted rx_mixer
      - the budget document's row for each fault's rerun; CI's printed duration
      - partly: the two filter-cap faults rerun the bias bench alone (three corners each,
-       counted in the budget document); open_dac_msb waits for the dac cell
+       counted in the budget document); open_dac_msb reruns the dac cell's bench (three
+       corners, counted there)
    * - R31 RL with the sense pair
      - tt, code +15: the 2 x 25 kohm sense pair gives DeltaV_d = 0.965 RL I_DAC, and the DAC
        form reads 11.66 % against 12.00 % from the device currents, alike at every corner
@@ -296,7 +300,9 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
        section 3)
      - the dac bench's schematic check against the device currents at codes +15 and -15,
        within 1 %
-     - waits: dac cell, with the estimator repair of R25
+     - partly: the estimator takes k and its injected hand case holds 12.00 % with k and
+       11.63 % without (tests/test_imbalance.py); the check against the device currents
+       waits for the dac bench on rx_mixer, where the sense pair is
    * - R32 bias nets beside the other rail
      - first extracted bias_gen (rc, tt): PG 58.8 fF to VSS and 111 fF to VSS-referenced nets,
        PG at 12.6 kohm at 1 MHz; every leg 2 to 4 times over its budget (tail 21.5, dac

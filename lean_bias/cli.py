@@ -10,7 +10,7 @@ import yaml
 
 from . import benches, explain, kit, schematic, sizing, spec, tables, xschem
 from .analysis import core, stack, wiring
-from .size import bias, mixer
+from .size import bias, dac, mixer
 from .ngspice import NgspiceError
 
 PROG = "lean-bias"
@@ -186,18 +186,24 @@ def _size_bias(args: argparse.Namespace) -> int:
              % (command, record),
              "xschem/bias_gen.sch": schematic.text(sized.devices, bias.PINS, bias.notes(command)),
              "xschem/bias_gen.sym": schematic.symbol(bias.PINS)}
-    for deck_rel, params in (("benches/bias_gen.sp", bias.bench_params(sized, legs)),
-                             ("benches/startup.sp", bias.startup_params(sized, legs))):
+    decks = [("benches/bias_gen.sp", bias.bench_params(sized, legs)),
+             ("benches/startup.sp", bias.startup_params(sized, legs))]
+    if "dac" in sized.legs:
+        decks.append(("benches/dac_cell.sp", dac.bench_params(legs)))
+    for deck_rel, params in decks:
         block = benches.bias_block(params, args.spec, benches.BIAS_BEGIN_BIAS_GEN,
                                    " --legs %s --ripple %s" % (args.legs, args.ripple))
         texts[deck_rel] = benches.set_bias(_read_kept(root / deck_rel), block, deck_rel,
                                            benches.BIAS_BEGIN_BIAS_GEN)
     sizing.from_data(yaml.safe_load(record), "sizing/bias_gen.yaml")
+    if "dac" in sized.legs:
+        texts.update(_dac_texts(the_spec, devices, sized, legs,
+                                sizing.load(root / "sizing" / "gilbert_core.yaml"), command))
     if args.check:
         diffs = [d for d in _diffs(root, texts) if d]
         if diffs:
             sys.stdout.write("".join(diffs))
-            print("size bias: the committed record or schematic differ from what it writes; run "
+            print("size bias: the committed records or schematics differ from what it writes; run "
                   "`%s`" % command, file=sys.stderr)
             return 1
         print("size bias: %s match" % ", ".join(texts))
@@ -207,6 +213,20 @@ def _size_bias(args: argparse.Namespace) -> int:
             fh.write(text)
         print("size bias: wrote %s" % rel)
     return 0
+
+
+def _dac_texts(the_spec, devices, sized, legs, core_record, command) -> dict:
+    tt = next(n for n, c in the_spec.corners.items() if c.process == "tt")
+    cell = dac.size(the_spec, devices, bias.Look(devices), tt, sized, legs, core_record)
+    for line in cell.lines:
+        print(line)
+    record = yaml.safe_dump(dac.record_data(cell), sort_keys=False, default_flow_style=None,
+                            width=100)
+    sizing.from_data(yaml.safe_load(record), "sizing/dac.yaml")
+    return {"sizing/dac.yaml": "# Written by `%s`; change the spec, not this file.\n%s"
+            % (command, record),
+            "xschem/dac.sch": schematic.text(cell.devices, dac.PINS, dac.notes(command)),
+            "xschem/dac.sym": schematic.symbol(dac.PINS)}
 
 
 def _diffs(root: Path, texts: dict) -> list:

@@ -31,7 +31,7 @@ MODELS = ("npn13G2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos")
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 TOP_KEYS = ("cell", "kit", "bias", "targets", "devices")
 # predictions and connectivity, for the sizer's --check
-OPTIONAL_TOP_KEYS = ("legs", "nets", "startup")
+OPTIONAL_TOP_KEYS = ("legs", "nets", "startup", "predicted", "supply")
 SIZE_KEYS = {
     "npn13G2": ("Nx",),
     "rppd": ("w_um", "l_um", "b"),

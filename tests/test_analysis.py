@@ -7,7 +7,7 @@ import pytest
 from lean_bias.analysis.dac import imbalance_at_code, unit_current
 from lean_bias.analysis.filter import attenuation_db, cmim_area_um2, pole_hz
 from lean_bias.analysis.mixer import (coupled_lo_peak, conversion_gain, degenerated_gm, gain_db,
-                                      iip3_bound_dbm, imbalance, imbalance_from_pins,
+                                      iip3_bound_dbm, imbalance, injected_imbalance,
                                       self_mixing_current)
 from lean_bias.analysis.noise import core_input_noise, nf_db, pair_shared_fraction
 from lean_bias.analysis.switching import switch_efficiency, thermal_voltage
@@ -176,28 +176,28 @@ def test_imbalance_bad_bias():
             imbalance(bad, 2e-3)
 
 
-def test_imbalance_from_pins_matches_the_dac():
+def test_injected_imbalance_matches_the_dac():
     # RL 900 ohm, 2 mA tail: 0.9 V load drop at code 0
     rl, i_tail = 900.0, 2e-3
     unit = unit_current(0.12, i_tail)
     delta = rl * 15 * unit
-    assert imbalance_from_pins(delta, 3.3, 2.4) == pytest.approx(0.12)
-    assert imbalance_from_pins(-delta, 3.3, 2.4) == pytest.approx(-0.12)
-    assert imbalance_from_pins(rl * 4 * unit, 3.3, 2.4) == pytest.approx(
+    assert injected_imbalance(delta, 3.3, 2.4) == pytest.approx(0.12)
+    assert injected_imbalance(-delta, 3.3, 2.4) == pytest.approx(-0.12)
+    assert injected_imbalance(rl * 4 * unit, 3.3, 2.4) == pytest.approx(
         imbalance_at_code(4, unit, i_tail))
-    assert imbalance_from_pins(0.0, 3.3, 2.4) == 0.0
+    assert injected_imbalance(0.0, 3.3, 2.4) == 0.0
 
 
-def test_imbalance_from_pins_bad_supply():
-    assert imbalance_from_pins(0.01, 2.4 + 1e-9, 2.4) > 0
+def test_injected_imbalance_bad_supply():
+    assert injected_imbalance(0.01, 2.4 + 1e-9, 2.4) > 0
     for vdd in (2.4, 2.4 - 1e-9):
         with pytest.raises(ValueError, match="v_vdd_v"):
-            imbalance_from_pins(0.01, vdd, 2.4)
+            injected_imbalance(0.01, vdd, 2.4)
     for bad in GARBLED:
         with pytest.raises(ValueError, match="delta_vd_v"):
-            imbalance_from_pins(bad, 3.3, 2.4)
+            injected_imbalance(bad, 3.3, 2.4)
         with pytest.raises(ValueError, match="v_cm_v"):
-            imbalance_from_pins(0.01, 3.3, bad)
+            injected_imbalance(0.01, 3.3, bad)
 
 
 # IIP3 bound

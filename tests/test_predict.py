@@ -8,8 +8,8 @@ from conftest import CASES, ROOT
 from lean_bias import sizing
 from lean_bias.analysis import core
 from lean_bias.analysis.core import PredictionError
-from lean_bias.analysis.mixer import coupled_lo_peak, imbalance, imbalance_from_pins
-from lean_bias.analysis.mixer import self_mixing_current
+from lean_bias.analysis.mixer import coupled_lo_peak, imbalance, injected_imbalance
+from lean_bias.analysis.mixer import redistributed_imbalance, self_mixing_current
 from lean_bias.ngspice import Job, run_all
 from lean_bias.tables import TableError
 
@@ -203,10 +203,14 @@ def test_predict_command_three_values_files_and_the_extracted_core(table_dir, tm
 
 # SELF-MIXING AGAINST A TRANSIENT
 
+MEASURED = ("dvd_v", "vcm_v", "di_a", "di0_a")
+
+
 @pytest.fixture(scope="module")
 def self_mixing(tmp_path_factory):
     """The gilbert_core schematic at tt with the LO coupled into RF in phase at -30 and
-    -10 dBc: SI from the pins, against the hand equation at the same op."""
+    -10 dBc: signed SI from the load currents and from the pins in both forms (k = 1, no
+    sense pair)."""
     netlist = ROOT / "build" / "netlist" / "gilbert_core.spice"
     assert netlist.is_file(), "run `make build` first"
     work = tmp_path_factory.mktemp("self_mixing")
@@ -218,9 +222,14 @@ def self_mixing(tmp_path_factory):
             for dbc in (-30, -10)]
     out = {}
     for name, log in run_all(jobs, 2, progress=lambda text: None).items():
-        found = dict(re.findall(r"^(dvd_v|vcm_v) = (\S+)$", log, re.M))
-        assert set(found) == {"dvd_v", "vcm_v"}, log[-2000:]
-        out[int(name)] = abs(imbalance_from_pins(float(found["dvd_v"]), 3.3, float(found["vcm_v"])))
+        found = dict(re.findall(r"^(%s) = (\S+)$" % "|".join(MEASURED), log, re.M))
+        assert set(found) == set(MEASURED), log[-2000:]
+        dvd, vcm = float(found["dvd_v"]), float(found["vcm_v"])
+        out[int(name)] = {
+            "device": imbalance(float(found["di_a"]) - float(found["di0_a"]), 2e-3),
+            "redistributed": redistributed_imbalance(dvd, 3.3, vcm),
+            "dac": injected_imbalance(dvd, 3.3, vcm),
+        }
     return out
 
 
@@ -229,13 +238,24 @@ def hand_si(point, dbc):
     return imbalance(offset, 2e-3)
 
 
+def figures(si, hand=None):
+    text = "device %.4f %%, redistributed %.4f %%, DAC form %.4f %%" % tuple(
+        100 * si[key] for key in ("device", "redistributed", "dac"))
+    return text if hand is None else text + ", hand %.4f %%" % (100 * hand)
+
+
+@pytest.mark.parametrize("dbc", [-30, -10])
+def test_redistributed_form_against_load_currents(self_mixing, dbc):
+    si = self_mixing[dbc]
+    assert si["redistributed"] == pytest.approx(si["device"], rel=0.01), figures(si)
+    assert si["dac"] == pytest.approx(si["redistributed"] / (1 + abs(si["redistributed"])))
+
+
 def test_self_mixing_at_minus_30_dbc(tt, self_mixing):
-    assert self_mixing[-30] == pytest.approx(hand_si(tt, -30), rel=0.05)
+    si, hand = self_mixing[-30], hand_si(tt, -30)
+    assert abs(si["redistributed"]) == pytest.approx(hand, rel=0.05), figures(si, hand)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:analysis:si_minus_10dbc: the linear dI equation "
-                   "gives 14.1 % at -10 dBc coupled LO, the schematic 12.3 %: 0.1 V peak "
-                   "compresses the degenerated pair")
 def test_self_mixing_at_minus_10_dbc(tt, self_mixing):
-    assert self_mixing[-10] == pytest.approx(hand_si(tt, -10), rel=0.05)
+    si, hand = self_mixing[-10], hand_si(tt, -10)
+    assert abs(si["redistributed"]) == pytest.approx(hand, rel=0.05), figures(si, hand)

@@ -50,13 +50,32 @@ def imbalance(di_a, i_bias_a):
     return real("di_a", di_a) / positive("i_bias_a", i_bias_a)
 
 
-def imbalance_from_pins(delta_vd_v, v_vdd_v, v_cm_v):
-    """SI from dVd = V_d(code) - V_d(0) with the LO static at its bias; RL cancels."""
+def sense_factor(rl_ohm, r_sense_ohm):
+    """k = 1 + RL / R_sense, the share of the differential current the sense pair takes."""
+    return 1.0 + positive("rl_ohm", rl_ohm) / positive("r_sense_ohm", r_sense_ohm)
+
+
+def _pin_terms(delta_vd_v, v_vdd_v, v_cm_v, k):
     dvd = real("delta_vd_v", delta_vd_v)
     drop = real("v_vdd_v", v_vdd_v) - real("v_cm_v", v_cm_v)
     if drop <= 0:
         raise ValueError("v_vdd_v must be above v_cm_v, got a load drop of %g V" % drop)
-    return dvd / (2.0 * drop + abs(dvd))
+    k = real("k", k)
+    if k < 1.0:
+        raise ValueError("k must be at least 1, got %g" % k)
+    return k * dvd, drop
+
+
+def injected_imbalance(delta_vd_v, v_vdd_v, v_cm_v, k=1.0):
+    """SI of a DAC offset from dVd = V_d(code) - V_d(0), LO static, k = 1 + RL / R_sense."""
+    scaled, drop = _pin_terms(delta_vd_v, v_vdd_v, v_cm_v, k)
+    return scaled / (2.0 * drop + abs(scaled))
+
+
+def redistributed_imbalance(delta_vd_v, v_vdd_v, v_cm_v, k=1.0):
+    """SI of an offset that moves tail current between sides, k = 1 + RL / R_sense."""
+    scaled, drop = _pin_terms(delta_vd_v, v_vdd_v, v_cm_v, k)
+    return scaled / (2.0 * drop)
 
 
 def iip3_bound_dbm(swing_peak_v, gain_db, p1db_to_iip3_db=11.0, r_ohm=50.0):

@@ -24,18 +24,26 @@ Xref vdd 0 outp0 outn0 lop lon rf0 rf0 tail0 gilbert_core
 
 * 97 LO periods after 20 ns; averages over the last 50 (about 43 RL C)
 .save v(outp) v(outn) v(outp0) v(outn0)
+.save @n.xdut.xrl1.nr1[ibody] @n.xdut.xrl2.nr1[ibody] @n.xref.xrl1.nr1[ibody] @n.xref.xrl2.nr1[ibody]
 .tran 20p 61.25n 0 20p
 .control
 run
 let vd = v(outp) - v(outn)
 let vd0 = v(outp0) - v(outn0)
 let vcm0 = (v(outp0) + v(outn0)) / 2
+* ibody flows from OUTP or OUTN up to VDD, so RL1 less RL2 keeps the sign of vd
+let id = @n.xdut.xrl1.nr1[ibody] - @n.xdut.xrl2.nr1[ibody]
+let id0 = @n.xref.xrl1.nr1[ibody] - @n.xref.xrl2.nr1[ibody]
 meas tran vd_avg avg vd from=40.4167n to=61.25n
 meas tran vd0_avg avg vd0 from=40.4167n to=61.25n
 meas tran vcm_avg avg vcm0 from=40.4167n to=61.25n
+meas tran id_avg avg id from=40.4167n to=61.25n
+meas tran id0_avg avg id0 from=40.4167n to=61.25n
 let dvd = vd_avg - vd0_avg
 echo "dvd_v = $&dvd"
 echo "vcm_v = $&vcm_avg"
+echo "di_a = $&id_avg"
+echo "di0_a = $&id0_avg"
 quit
 .endc
 .end

@@ -38,7 +38,8 @@ fails on any property error: `make lvs-kit` runs it on every cell (design review
     lean-bias tables --device npn13G2 --corners tt,ss,ff   # also sg13_hv_nmos, sg13_hv_pmos, rppd
     lean-bias size mixer --spec specs/rx_mixer_2g4.yaml     # sizing record, legs and schematic
     lean-bias size mixer --check                            # exit 1 when a committed one differs
-    lean-bias size bias --legs tail,dac,cmfb --ripple 1MHz  # bias_gen from sizing/legs.yaml
+    lean-bias size bias --legs tail,dac,cmfb --ripple 1MHz  # bias_gen from sizing/legs.yaml, and
+                                                            # the dac cell from its dac leg
     lean-bias predict gilbert_core [--against VALUES_CSV ...] [--extracted NETLIST]
                                                             # hand analysis at the locked corners
     lean-bias explain mixer                                 # each prediction beside simulation
@@ -76,7 +77,8 @@ build/explain/gain.png.
 |---|---|---|---|---|---|
 | gilbert_core | yes | clean | pass ("rc"); P/N balance within 1.01 % | match | core_gain, core_balance (project stretch rows) |
 | bias_gen | yes | clean | pass ("rc") | match | bias (five binding leg supply rows, met at three corners; open_filter_cap and open_tail_filter_cap caught; reference_drift); startup with gilbert_core (startup_vce met at tt and ss_hot, open at ff_cold: 1.530 V; startup_settled; no_startup caught; startup_time stretch) |
-| dac, cmfb, rx_mixer | no | | | | |
+| dac | yes | clean | pass ("rc"); OUTP/OUTN balance within 0.24 % | match | dac_cell on the extracted bias_gen (full scale within 10 % of size bias and monotonic at three corners and over 30 mismatch samples, project rows; open_dac_msb caught) |
+| cmfb, rx_mixer | no | | | | |
 
 Conversion gain of gilbert_core alone (bench-side 2 mA tail, LO 0.316 V peak at 2.400 GHz,
 RF 1 mV peak at 2.401 GHz, IF 1 MHz), after extraction with parasitics = "rc", from

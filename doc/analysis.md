@@ -213,12 +213,24 @@ are the schematic prediction's. The difference is the extracted prediction less 
 
 - The schematic prediction is 0.21 to 0.23 dB above core_gain, the wiring's share. Before this
   landing the tanh pair read 0.28 to 0.40 dB high.
-- SI against a second simulation (`tests/test_predict.py`, the schematic at tt with the LO
-  coupled into RF in phase, SI from the pins): at -30 dBc the schematic gives 1.387 % against
-  the equation's 1.408 % (within 5 %). At -10 dBc it gives 12.3 % against 14.1 %: 0.1 V peak
-  compresses the degenerated pair, which the linear equation leaves out. Listed as
-  miss:analysis:si_minus_10dbc; the self-mixing study (order of work 10) will carry the
-  large-signal case. Runs: pytest of this landing on the re-sized core.
+- SI against a second simulation: the schematic at tt with the LO coupled into RF in phase.
+  Self-mixing moves tail current from one side to the other, so we read SI from the pins in the
+  redistributed form, SI = DeltaV_d / (2 (V_VDD - V_CM)), with k = 1 since gilbert_core alone
+  has no sense pair. The load currents of the same transient (the two RL, averaged over the same
+  50 LO periods, less those of an uncoupled copy, over the 2 mA tail) check the form. The pin
+  form reads 0.27 % (relative) above them at both levels and within 0.2 % (relative) of the
+  linear equation. The DAC's pin form reads SI / (1 + SI) here, which was the 12.3 % once listed
+  as a miss at -10 dBc.
+
+| coupled LO | load currents | redistributed form | DAC's form | linear equation |
+|---|---|---|---|---|
+| -30 dBc | 1.403 % | 1.407 % | 1.387 % | 1.408 % |
+| -10 dBc | 14.01 % | 14.05 % | 12.32 % | 14.08 % |
+
+Run: `pytest tests/test_predict.py`, 2026-12-22, gilbert_core schematic, tt, LO 0.316 V peak,
+VB_LO 2.35 V, VB_RF 1.69 V. The table gives magnitudes, and all four share one sign. The
+tolerances are 1 % between the pin form and the load currents and 5 % between the pin form and
+the equation.
 
 ## The stack at the crossings
 

@@ -61,6 +61,7 @@ Magic extracts each MOS finger as an instance of its own.
 | bias_gen, first layout (signoff run of 2026-12-22 on main 7e66404) | 196 | 9 | 85 | 11 | 1 715 | 2 005 |
 | bias_gen, redrawn with cascodes and rail lanes (signoff run of 2026-12-22) | 239 | 15 | 110 | 12 | 2 360 | 2 010 |
 | bias_gen with the start-up (signoff run of 2026-12-22) | 259 | 15 | 110 | 12 | 3 240 | 2 200 |
+| dac (signoff run of 2026-12-22) | 230 | 0 | 11 | 0 | 1 088 | 908 |
 | gilbert_core | 0 | 14 | 8 | 2 | 174 | 101 |
 
 The redraw added 11 cascodes (43 fingers), six dummy npn13G2, the cascode gate's rppd and the
@@ -117,11 +118,16 @@ varied by about 40 % between runs.
 | signoff: startup, tt, ss_hot, ff_cold | extracted bias_gen and gilbert_core in one deck, KLU, 15 us at 1 ns | 3 x about 15 020 | about 11.5 (170 to 180 s a run in the signoff run of 2026-12-22) | about 525 |
 | signoff: fault no_startup (the startup bench on the patched copy, three corners, with its layout, lvs and pex) | patched bias_gen and the core | 3 x about 15 020 | | about 525 |
 | pytest: tests/test_startup.py, schematic at tt | bias_gen and gilbert_core schematics | about 15 020 | | about 40 |
+| signoff: dac_cell, tt, ss_hot, ff_cold and 30 samples at tt | extracted bias_gen and dac, Sparse (KLU failed the .op), one .ac point and a 125-point DC sweep a run | 33 runs | | about 1 720 (28 to 54 s a run, ff_cold 416 s, 8 runs at once) |
+| signoff: fault open_dac_msb (the dac_cell bench on the patched copy, three corners, with its layout, lvs and pex) | patched dac and bias_gen | 3 runs | | about 530 (ff_cold 362 s) |
+| pytest: tests/test_dac_bench.py, schematic at tt | bias_gen and dac schematics, the bench and a two-point DC run | 2 runs | | about 8 |
+| pytest: tests/test_size_dac.py | four sizer runs and one .ac of the dac schematic | | | about 27 |
 | studies/startup_ramps/run.sh (by hand, not in CI) | extracted, 100 ns and 10 us ramps at tt and ss_hot | 2 x 14 100, 2 x 30 100, 2 x 24 000 | | about 12 min wall on 6 workers |
 
-ngspice in one signoff run: about 1 400 core-seconds with the startup bench and its fault
-(about 375 before), of the 80 core-minutes the plan allows. The signoff run of 2026-12-22
-took spec 229 s and faults 600 s of wall time.
+ngspice in one signoff run: about 3 650 core-seconds with the dac_cell bench and its fault
+(about 1 400 before them), of the 80 core-minutes the plan allows. The signoff run of
+2026-12-22 on the dac cell took spec 488 s and faults 514 s of wall time; the ff_cold run of
+dac_cell alone is 416 s of the spec group.
 
 ## CI
 

@@ -13,7 +13,7 @@ sizing/bias_gen.yaml, xschem/bias_gen.sch, its symbol and the bias lines of the 
 |---|---|---|
 | VDD, VSS | | supply |
 | TAIL | tail | sink of the fixed tail, into the core's TAIL pin |
-| DACG | dac | the DAC units' PMOS gate line, filtered to VDD |
+| DACG | dac | the DAC units' PMOS gate line, filtered to VDD (the dac cell's note gives the units) |
 | CMREF | cmfb | VDD less the CMFB's reference drop, filtered to VDD |
 | CMI | cmfb | sink for the CMFB amplifier, one reference current |
 | VBLO, VBRF | vb_lo, vb_rf | base bias of the quad and the input pair, from followers |

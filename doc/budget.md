@@ -144,5 +144,6 @@ dac_cell alone is 416 s of the spec group.
 | bias_gen laid out, its bias bench in signoff (clean clone, `bash .ci/run`, 2026-12-22) | 8 | 469 s | 401 passed, 5 xfailed (listed misses) in 197 s | SIGNOFF OPEN, spec 87 s, pex 35 s, drc 17 s, faults 68 s |
 | bias_gen redrawn for supply rejection, binding leg rows, two cap faults (clean clone, `bash .ci/run`, 2026-12-22) | 8 | 765 s | 424 passed, 4 xfailed (listed misses) in 320 s | SIGNOFF OPEN, spec 148 s, pex 42 s, drc 19 s, faults 136 s |
 | bias_gen start-up, the startup bench and no_startup (clean clone of a9fc2d7, `bash .ci/run`, 2026-12-22) | 8 | 1 212 s | 457 passed, 5 xfailed (listed misses) in 288 s | SIGNOFF OPEN, spec 250 s, pex 48 s, drc 18 s, faults 537 s |
+| dac cell, the dac_cell bench and open_dac_msb (clean clone of ccdb257, `bash .ci/run`, 2026-12-22) | 8 | 1 563 s | 509 passed, 4 xfailed (listed misses) in 351 s | SIGNOFF OPEN, spec 560 s, pex 49 s, drc 17 s, faults 496 s |
 
 The plan's bound: 30 min on 8 cores, 60 min on 2 cores.

@@ -11,7 +11,7 @@ import klayout.db as db  # noqa: E402
 
 from lean_bias import sizing  # noqa: E402
 from lean_bias.layout.draw import Drawer, snap  # noqa: E402
-from lean_bias.layout.place import cont_col, cont_row, guard_ring  # noqa: E402
+from lean_bias.layout.place import cont_col, cont_row, gate_bar, guard_ring  # noqa: E402
 from lean_bias.layout.rails import referenced_to_vdd  # noqa: E402
 
 OUT = globals().get("out", None) or os.path.join(ROOT, "build/gds/bias_gen.gds")
@@ -240,16 +240,8 @@ class Column:
             self.stub(net, yd, x_via[side(net)], "Metal2")
 
         # gates
-        yg = oy + wf + 0.55
-        d.rect("GatPoly", fingers[0].left, oy + wf + 0.18, fingers[-1].right, oy + wf + 0.8)
-        for f in fingers:
-            count = max(1, min(8, int((f.width() - 0.3) / 0.5)))
-            pitch = f.width() / count
-            for i in range(count):
-                cx = snap(f.left + (i + 0.5) * pitch)
-                d.rect("Cont", cx - 0.08, yg - 0.08, cx + 0.08, yg + 0.08)
         lo, hi = reach(gate, fingers[0].left, fingers[-1].right)
-        d.rect("Metal1", lo, yg - 0.15, hi, yg + 0.15)
+        yg = gate_bar(d, fingers, db.DBox(lo, oy, hi, oy + wf), True, lo, hi)
         self.stub(gate, yg, x_via[side(gate)])
         return well[3]
 

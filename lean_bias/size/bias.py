@@ -972,13 +972,19 @@ def notes(command):
             "Written by `%s` from sizing/bias_gen.yaml; change the spec, not this file." % command]
 
 
-def record_data(sized):
-    devices = {}
-    for device in sized.devices:
+def device_entries(devices):
+    """The devices mapping of a sizing record: one group a device, named after it."""
+    out = {}
+    for device in devices:
         entry = {"model": device.model}
         entry.update(device.size)
         entry["instances"] = [device.name]
-        devices[device.name.lower()] = entry
+        out[device.name.lower()] = entry
+    return out
+
+
+def record_data(sized):
+    devices = device_entries(sized.devices)
     legs = {}
     for leg in sized.legs.values():
         legs[leg.name] = {"output": leg.output, "kind": leg.kind,

@@ -2,8 +2,9 @@ import math
 from dataclasses import dataclass, field
 
 from .. import sizing
-from .bias import (NMOS, PMOS, BiasError, Device, chain, fingers, mos, overlap_capacitance_f_um,
-                   oxide_capacitance_f_um2, rppd_ohm, rppd_scale, rppd_size, vdsat, width_for)
+from .bias import (NMOS, PMOS, BiasError, Device, _r, chain, device_entries, fingers, mos,
+                   overlap_capacitance_f_um, oxide_capacitance_f_um2, rppd_ohm, rppd_scale,
+                   rppd_size, vdsat, width_for)
 
 PINS = ("VDD", "VSS", "DACG", "OUTP", "OUTN", "D4", "D3", "D2", "D1", "D0")
 BITS = 4                    # magnitude bits D3..D0; D4 is the sign
@@ -107,7 +108,7 @@ def size(spec, devices, look, tt, bias_sized, legs_file, core_record):
                                 legs_file["cmfb"])
             if v == vdd and c in spec.corners:
                 sized.figures[c] = figures
-    sized.supply_transfer = transfer(sized, spec, devices, look, tt, bias_sized, lf)
+    sized.supply_transfer = transfer(sized, spec, devices, look, tt, bias_sized)
     sized.lines = report(sized, spec, lf)
     refuse(sized.margins)
     return sized
@@ -175,7 +176,7 @@ def operating(sized, spec, devices, look, tt, corner, vdd, bias_sized, rl, lf):
             "r_out_kohm": gain2 / gds1 / codes / 1e3}
 
 
-def transfer(sized, spec, devices, look, tt, bias_sized, lf):
+def transfer(sized, spec, devices, look, tt, bias_sized):
     """Full-scale current ripple a volt of VDD at the ripple frequency, tt: (resistive part
     from the cascode gate, capacitive part through the switches' gates). VC follows VDD less
     the ripple of MCB's VSG, 1 / (1 + gm_b R), and each unit's VSD takes that ripple. The on
@@ -225,14 +226,8 @@ def report(sized, spec, lf):
 
 
 def record_data(sized):
-    devices = {}
-    for device in sized.devices:
-        entry = {"model": device.model}
-        entry.update(device.size)
-        entry["instances"] = [device.name]
-        devices[device.name.lower()] = entry
     return {"cell": "dac", "kit": sizing.KIT, "bias": {},
-            "targets": {}, "devices": devices,
+            "targets": {}, "devices": device_entries(sized.devices),
             "predicted": {c: {k: _r(v) for k, v in f.items()} for c, f in sized.figures.items()},
             "supply": {"cascode_gate_ua_v": _r(sized.supply_transfer[0] * 1e6),
                        "switch_gates_ua_v": _r(sized.supply_transfer[1] * 1e6)},
@@ -249,9 +244,3 @@ def notes(command):
     return ["dac of rx_mixer: 15 sg13_hv_pmos units in groups 8, 4, 2, 1 under cascodes, a "
             "magnitude and a dump switch a group, sign switches to OUTP and OUTN.",
             "Written by `%s` from sizing/dac.yaml; change the spec, not this file." % command]
-
-
-def _r(value, digits=4):
-    if value == 0:
-        return 0.0
-    return float("%.*g" % (digits, value))

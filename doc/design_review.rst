@@ -251,8 +251,9 @@ with its figure. "Waits" names the part of the order of work, or the issue, that
      - covered: the gate line is on the top plates, VDD on the Metal5 bottom plates and a Metal5
        sheet on VDD under the whole cap column; the redrawn extraction gives DACG 26.1 fF to VSS
        (``studies/bias_rails/run.py`` on signoff's rc netlist, 2026-12-22) and the dac row
-       1.97 / 1.49 / 2.69 uA/V (tt / ss_hot / ff_cold) against 3.523; the 2.0 uA/V target is
-       missed at ff_cold (miss:bias:dac_leg_55db)
+       1.97 / 1.49 / 2.69 uA/V (tt / ss_hot / ff_cold) against 3.523 into the bench's
+       15-unit replica, where the 2.0 uA/V target is missed at ff_cold; with the dac cell it
+       is missed at every corner (miss:bias:dac_leg_55db)
    * - R27 filter-cap faults
      - with the dac cap open spec:psrr stays at 42.4 to 54.0 dB; spec:psrr_mc would need about
        1.8 mA/V of tail ripple at 3 mV of quad offset, against about 1 %/V from an unfiltered mirror

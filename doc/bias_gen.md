@@ -107,7 +107,7 @@ every corner. The others are the first sizing's budgets.
 | leg | limit | predicted, tt | schematic, tt | extracted, tt / ss_hot / ff_cold | cap cut, tt / ss_hot / ff_cold |
 |---|---|---|---|---|---|
 | tail | 8.1 uA/V | 2.87 uA/V | 2.88 uA/V | 4.44 / 3.70 / 5.42 uA/V | 13.4 / 12.3 / 14.9 uA/V |
-| dac, full scale | 3.523 uA/V | 2.23 uA/V | 0.98 uA/V | 1.97 / 1.49 / 2.69 uA/V | 12.2 / 10.6 / 14.3 uA/V |
+| dac, full scale (replica) | 3.523 uA/V | 2.23 uA/V | 0.98 uA/V | 1.97 / 1.49 / 2.69 uA/V | 12.2 / 10.6 / 14.3 uA/V |
 | cmfb drop | 9.133 mV/V | 3.48 mV/V | 3.23 mV/V | 4.40 / 3.73 / 5.35 mV/V | |
 | VB_LO | 21.53 mV/V | 4.79 mV/V | 3.56 mV/V | 6.84 / 6.24 / 7.60 mV/V | |
 | VB_RF | 14.36 mV/V | 3.44 mV/V | 2.78 mV/V | 5.67 / 5.20 / 6.28 mV/V | |
@@ -118,12 +118,16 @@ every corner. The others are the first sizing's budgets.
   and open_tail_filter_cap.patch. The schematic ones are `signoff sim ... bias --schematic`.
 - The first extraction read tail 21.5, dac 6.23 uA/V, cmfb 19.6, VB_LO 24.1 and VB_RF
   20.1 mV/V at tt, 2 to 4 times over.
-- The dac leg meets the 2.0 uA/V of the 55 dB share of the PSRR budget at tt and ss_hot, not
-  at ff_cold (miss:bias:dac_leg_55db). About half of what is left is DACG's 26.1 fF to VSS, and
-  most of that is Magic's fringe from each cap_cmim's TopMetal1 plate to the substrate. A lone
-  cap_cmim extracted by Magic shows 9.9 fF from its top plate to the substrate with or without
-  a Metal5 sheet 9 um past its edges, although its own Metal5 bottom plate lies under the whole
-  plate.
+- The dac figures are taken into the bias bench's 15-unit replica of the cell, its drain 0.9 V
+  under VDD. Into the replica the dac leg meets the 2.0 uA/V of the 55 dB share of the PSRR
+  budget at tt and ss_hot, not at ff_cold. With the dac cell on DACG the full-scale ripple is
+  higher at every corner, since the cell adds its own supply path (VC and the on switches'
+  gates, the dac note, section "Sizing"): the 2.0 uA/V share is met at no corner, and the
+  row's 3.523 uA/V is exceeded at tt and ff_cold (miss:bias:dac_leg_55db). About half of the
+  replica's figure is DACG's 26.1 fF to VSS, and most of that is Magic's fringe from each
+  cap_cmim's TopMetal1 plate to the substrate. A lone cap_cmim extracted by Magic shows 9.9 fF
+  from its top plate to the substrate with or without a Metal5 sheet 9 um past its edges,
+  although its own Metal5 bottom plate lies under the whole plate.
 - The hand transfer of the sizer is held against the schematic only (tail and dac within 3 dB,
   tests/test_bias_bench.py). Holding it against the extracted cell is the next issue's work.
 
@@ -213,11 +217,12 @@ Extracted bias_gen and gilbert_core, the signoff run of 2026-12-22 behind this l
   ss_hot it comes at 0.45 us, as QS kicks the reference at 1.6 V of VDD.
 - At ff_cold the end state alone is over the 1.5 V row: the bench's tail is bias_gen's tail
   leg, 1.543 mA, without the CMFB's share, so OUTP sits 0.635 V under VDD where CMREF asks for
-  0.9 V. startup_vce stays open at ff_cold (rx_mixer:spec:startup_vce) until the cmfb cell
-  joins the bench. Five designs were tried: the switches and the QS kick alone gave 1.76 to
-  1.98 V, with the PG boost 1.54 to 1.67 V, with the PC pull and a switch on PGF 1.44 to
-  1.53 V (extracted), with MSF 1.445, 1.375 and 1.532 V (tt, ss_hot, ff_cold), and with the
-  smaller timer the figures above.
+  0.9 V. The same end state misses the row at ss_cold, a crossing of the design intent outside
+  the bench's three corners. startup_vce stays open at ff_cold (rx_mixer:spec:startup_vce)
+  until the cmfb cell joins the bench. Five designs were tried: the switches and the QS kick
+  alone gave 1.76 to 1.98 V, with the PG boost 1.54 to 1.67 V, with the PC pull and a switch
+  on PGF 1.44 to 1.53 V (extracted), with MSF 1.445, 1.375 and 1.532 V (tt, ss_hot, ff_cold),
+  and with the smaller timer the figures above.
 - The tail reaches 2.2 to 2.8 times its operating point as VDD passes 3.2 V: the reference
   overshoots after the boost ends (CMI 49.1 uA against 20.3 uA at tt), and the tail follows
   it. The plan asks for about 1 mA there (design review R21); the prediction, the leg's
@@ -235,12 +240,14 @@ same 4.44 uA/V):
 | leg | with the start-up, tt / ss_hot / ff_cold | before, tt / ss_hot / ff_cold | limit |
 |---|---|---|---|
 | tail | 5.17 / 4.37 / 6.22 uA/V | 4.44 / 3.70 / 5.42 uA/V | 8.1 |
-| dac | 2.17 / 1.65 / 2.94 uA/V | 1.97 / 1.49 / 2.69 uA/V | 3.523 |
+| dac (replica) | 2.17 / 1.65 / 2.94 uA/V | 1.97 / 1.49 / 2.69 uA/V | 3.523 |
 | cmfb | 4.92 / 4.23 / 5.86 mV/V | 4.40 / 3.73 / 5.35 mV/V | 9.133 |
 | VB_LO | 8.80 / 8.09 / 9.66 mV/V | 6.84 / 6.24 / 7.60 mV/V | 21.53 |
 | VB_RF | 7.43 / 6.85 / 8.13 mV/V | 5.67 / 5.20 / 6.28 mV/V | 14.36 |
 
-- Every row holds; the dac leg's 2.0 uA/V target (miss:bias:dac_leg_55db) is further off.
+- Every row holds. The dac row reads the 15-unit replica; with the dac cell in its place the
+  dac leg's ripple is higher at every corner (section "Supply rejection",
+  miss:bias:dac_leg_55db).
 - The first timer (MSTD 2/4 um on 2 pF) gave a tail of 5.78 uA/V at tt. MSTD sits in triode
   with T at VDD, so half its channel couples PG to T, and T's cap holds T to VSS at 1 MHz. A
   0.5/4 um copy on 0.5 pF gives 5.17 uA/V.
@@ -287,7 +294,8 @@ same 4.44 uA/V):
 - A 100 ns ramp outruns the start-up: VDD is at 3.6 V before the reference runs, and the quad
   sees 2.62 to 2.83 V with the tail off (miss:startup:ramp_100ns). The legs then settle only
   after EN opens the switches, behind the 70 kHz filters.
-- A 10 us ramp holds the row; at tt the peak is again the opening of the switches.
+- A 10 us ramp holds the row at tt and ss_hot; at ff_cold the end state misses it whatever the
+  ramp (rx_mixer:spec:startup_vce). At tt the peak is again the opening of the switches.
 
 ### Charge at 0.45 us
 

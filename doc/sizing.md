@@ -129,6 +129,9 @@ block's loads take.
 
 The block gain is predicted for the whole rx_mixer, which is not built yet: at code 0 it is
 7.502 dB (tt), 7.173 dB (ss_hot) and 7.835 dB (ff_cold), the least over codes in each case.
+These figures hold with OUTP and OUTN loaded only by the CMFB sense pair and the dac, which
+RL,eff counts, so the next stage must present a high impedance: a resistance R from each output
+scales the gain by R / (R + RL,eff).
 Its eta is the quad pair's, with the series resistance of the quad from the table (the analysis
 note, section "Switching of the quad pair"). That loss, 0.08 dB at tt and 0.12 dB at ss_hot at
 0.316 V, shortened RE from 187.0 to 184.1 ohm.

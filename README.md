@@ -76,7 +76,7 @@ build/explain/gain.png.
 | cell | drawn | DRC (kit deck) | signoff lvs, pex | kit LVS | bench |
 |---|---|---|---|---|---|
 | gilbert_core | yes | clean | pass ("rc"); P/N balance within 1.01 % | match | core_gain, core_balance (project stretch rows) |
-| bias_gen | yes | clean | pass ("rc") | match | bias (five binding leg supply rows, met at three corners (the dac leg's taken into a 15-unit replica: with the dac cell its full-scale ripple is higher at every corner, the 2.0 uA/V share met at no corner and 3.523 uA/V exceeded at tt and ff_cold); open_filter_cap and open_tail_filter_cap caught; reference_drift); startup with gilbert_core (startup_vce met at tt and ss_hot, open at ff_cold: 1.530 V; startup_settled; no_startup caught; startup_time stretch) |
+| bias_gen | yes | clean | pass ("rc") | match | bias (five binding leg supply rows, met at three corners, the dac leg's into a 15-unit replica (with the dac cell the ripple is higher at every corner: the 2.0 uA/V share met at no corner, 3.523 uA/V exceeded at tt and ff_cold); open_filter_cap and open_tail_filter_cap caught; reference_drift); startup with gilbert_core (startup_vce met at tt and ss_hot, open at ff_cold: 1.530 V; startup_settled; no_startup caught; startup_time stretch) |
 | dac | yes | clean | pass ("rc"); OUTP/OUTN balance within 0.24 % | match | dac_cell on the extracted bias_gen (full scale within 10 % of size bias and monotonic at three corners and over 30 mismatch samples, project rows; open_dac_msb caught) |
 | cmfb, rx_mixer | no | | | | |
 

@@ -69,10 +69,8 @@ carry capacitance only (pending row extraction:gilbert_core:wire_r).
 Conditions: bench-side 2.0 mA tail; LO 0.316 V peak differential at 2.400 GHz on VB_LO
 (2.35 V); RF 1 mV peak EMF at 2.401 GHz through 50 ohm in total on VB_RF (1.69 V); IF 1 MHz
 over one whole IF period after 20 ns; 20 ps maximum step (benches/core_gain.sp, whose bias
-lines `lean-bias size mixer` writes). OUTP and OUTN carry no other load; in rx_mixer they are
-loaded only by the CMFB sense pair and the dac, which the block prediction counts in RL,eff.
-The next stage must present a high impedance: a resistance R from each output scales the gain
-by R / (R + RL,eff).
+lines `lean-bias size mixer` writes). OUTP and OUTN carry no other load; what may load them
+in rx_mixer is in the sizing note, section "Gain, predicted and simulated".
 
 | corner | extracted, "rc" | schematic | hand, schematic | hand, extracted wiring | before the re-sizing, "rc" | first cut, "rc" | first cut, "c" | project row core_gain (stretch) |
 |---|---|---|---|---|---|---|---|---|
